@@ -1,0 +1,128 @@
+Design review
+=============
+
+The plan of the macro was reviewed before design work began, and ten findings (R1 to R10)
+changed it. A second reading of the plan added four cases (S1 to S4), and building the first
+transistor cut added R11 and R12. This table keeps each finding with the fix that the design
+carries and the run that covers it. Figures are from the schematic at typical unless the row
+says otherwise; the run named in the last column reproduces them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 27 30 30
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covering run and figure
+   * - R1
+     - blocker
+     - Switch nodes of the main pump shared charge with cpout, 5.7 fC a trim pulse with the dump
+       fixed at a divider.
+     - The steering pair sits between each source and two cascodes, so cpout sees only the drain
+       of its own cascode.
+     - ``signoff sim signoff/blocks.toml charge``: the main pump's charge a 2 ns pulse against
+       its DC mismatch at codes 0, 32, 63 and 0.5, 0.9, 1.05 V. The worst of the nine points is 2.5 fC against a 0.12 fC budget, so the row is listed. The dump no longer
+       reaches cpout, but the cascodes' own switching charge remains (R11).
+   * - R2
+     - blocker
+     - Charge sharing on the replica node leaked its signal back to vbuf.
+     - No switch node touches the replica node, for the same reason as R1.
+     - Not run as its own bench yet: the replica chain's rep - vbuf at the strobe against cycle
+       count is listed in ``signoff/pending``. The whole-macro run decides every bit with the
+       sign that the code sweep predicts except the ones R11 moves.
+   * - R3
+     - blocker
+     - Waking the replica kicked the shared bias lines.
+     - The replica stays biased and conducts into its dump in normal mode; trim bits are
+       steered, never opened. Off bits now go to a node that a cascode holds near the source
+       node, so a code change moves no drain either.
+     - Not run as its own bench yet (listed). A code step of the main pump settles with a
+       25 ns time constant in a scratch run, which is why the macro bench's copy dwells 50 ns a
+       code.
+   * - R4
+     - blocker
+     - A transmission-gate precharge switch was off at ss, 1.62 V, -20 C.
+     - Bootstrapped NMOS switch with a bootstrapped half-size dummy.
+     - ``signoff sim signoff/blocks.toml precharge`` at every corner: rep - vbuf after three
+       cycles from 0.35 and 1.45 V is 0.001 mV at tt and 0.035 mV at ss_cold.
+   * - R5
+     - major
+     - Reading Iup and Idn one at a time pulled the dump to a rail.
+     - The residual is read with tm_up and tm_dn both held and cpout at 0.9 V.
+     - Macro bench: the pin current moves 0.23 % of 20 uA between the cycle 100 ns after
+       the change to test mode and the cycle 190 ns after it.
+   * - R6
+     - major
+     - The mismatch budget left out the mean, and the unit fingers were too narrow.
+     - 5 um2 units (0.5/10), 1000 um2 up source, 800 um2 sink, 0.3 LSB systematic target.
+     - ``residual_mismatch`` row of ``signoff/cptrim.toml`` with 16 fixed seeds. The 64-seed
+       make target is not built (listed).
+   * - R7
+     - major
+     - The headroom stack was checked only cold.
+     - Sink and cascode near gm/Id 12 at 27 C; the cascode bias stacks copy the cascode at its
+       density, so the margin follows the corner.
+     - Compliance bench at 1.62 V, -20 and 110 C at every corner: each current moves at most
+       0.23 % from 0.50 to 1.05 V.
+   * - R8
+     - major
+     - The CPU budget priced the macro on the schematic at default tolerances.
+     - 5 CPU minutes for one extracted macro run.
+     - The schematic macro run at tt takes 15 CPU minutes. Nothing is extracted yet;
+       both are listed.
+   * - R9
+     - major
+     - Clock gating in idle starved the trim_en and reset synchronisers.
+     - Synchronisers and the trim_en edge flop run on the free-running clock; only the search
+       registers are gated.
+     - ``tclsh tests/rtl/run.tcl tb_wake``: trim_en at 90 phases against clk (41 within 20 ps
+       of a rising edge), done within 135 cycles every time.
+   * - R10
+     - minor
+     - ref carried the logic's clock load and fb did not.
+     - Identical input buffers, and fb's carries a dummy of the clkbuf_1 input and its wire.
+     - ``signoff sim signoff/blocks.toml pfd``: ref to fb arrival skew at the flops is 0.01 ps
+       or less at every corner. code_error with and without the dummy is not run (listed).
+   * - S1
+     - blocker
+     - In a PLL the trim would read phase error as mismatch (10 ps is one LSB).
+     - In trim mode the PFD clocks both flops from the buffered ref through matched
+       multiplexers, switched while both inputs are low.
+     - PFD bench with fb 0.3 ns late in trim mode: up and down widths differ by 0.45 ps or less.
+       The macro bench trims with fb 30 ps late and slipping 0.2 ps a cycle.
+   * - S2
+     - major
+     - Compliance was judged at the DC best code, not at the code the search reaches.
+     - The compliance bench sweeps the best code and both neighbours and reports the worst.
+     - Compliance rows of ``signoff/cptrim.toml``.
+   * - S3
+     - major
+     - The specification powers the replica down in normal mode; the plan keeps it conducting.
+     - Not built: powering it down brings back R3's kick. Listed in ``signoff/pending``.
+     - The macro bench's normal-mode current includes the parked replica.
+   * - S4
+     - major
+     - Supply current figures left out the logic.
+     - The macro bench adds the plan's 20 uA allowance for the logic to both figures; the
+       flow's own estimate is not built (listed).
+     - ``idd_normal`` and ``idd_trim`` rows.
+   * - R11
+     - blocker
+     - With fixed cascode gates, the off cascode keeps conducting after its switch opens and its
+       source node falls; recharging it at the next edge disturbs the source node, and up and
+       down do this differently. At typical each 2 ns pulse carried about 0.7 fC more than
+       (Iup - Idn) x 2 ns, 3 to 4 LSB, and the first whole-macro run trimmed 4 codes low.
+     - First cut: feedthrough dummies on the cascode source nodes, 3.9 pF on the up source node,
+       a 3.5-unit cell that is off in the replica while it decides, and the replica pumping
+       through precharge and decide so it is in steady state when the 16 pulses start.
+       Steering at the cascode gates, which removes the mechanism, is open (listed).
+     - Macro bench ``code_error``: 1 code at tt and ss_cold, 2 at ff_hot at typical. The charge bench gives the main
+       pump's remaining error (R1 row above).
+   * - R12
+     - major
+     - The kit draws mismatch from ``mult``, not ``m``, so an ``m=168`` source had the mismatch
+       of one unit.
+     - Every multiple device carries ``mult`` equal to ``m``.
+     - ``untrimmed_mismatch`` and ``residual_mismatch`` rows.

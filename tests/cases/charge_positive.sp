@@ -1,0 +1,17 @@
+* Charge error figures with the worst one positive and late
+* expect charge_error_fc 0.9
+* expect width_min_ns 2.0
+* expect width_max_ns 2.0
+
+rload load 0 1k
+vload load 0 0
+
+.control
+let errors = vector(9)*0
+let widths = vector(9)*0 + 2n
+let errors[2] = -0.3f
+let errors[6] = 0.9f
+.include ../../benches/measure/charge.ctl
+quit 0
+.endc
+.end

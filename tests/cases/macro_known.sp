@@ -1,0 +1,23 @@
+* Trimmed code against the best code of a made-up copy
+* expect trim_code 37
+* expect best_code 40
+* expect code_error 3
+
+* The pins hold 37 (100101); the copy's current crosses zero at 40.3, so 40 is the best.
+vdd vdd 0 1.8
+vcode0 code0 0 1.8
+vcode1 code1 0 0
+vcode2 code2 0 1.8
+vcode3 code3 0 0
+vcode4 code4 0 0
+vcode5 code5 0 1.8
+bcopy 0 out2 i = (16 + floor(time/50n) - 40.3)*0.1u
+vout2 out2 0 0
+rout2 out2 0 1k
+
+.control
+tran 50p 1800n
+.include ../../benches/measure/macro.ctl
+quit 0
+.endc
+.end

@@ -1,0 +1,131 @@
+# Design failures
+
+Each entry is a failure met while the first transistor cut was built, with its cause and the fix
+that was applied. Figures are from scratch ngspice runs of the blocks named, at the corner given.
+
+## Trim MSB step short by half
+
+The code sweep at ss, 1.62 V, -20 C gave a step of -0.71 % at 31 to 32 and 0.16 % at 15 to 16.
+Each trim bit reached the source node through one 0.42/0.15 switch, so bit 5 (3.2 uA) dropped
+about 13 mV more than the fixed units and lost current.
+Fix: one switch a unit (m = 2^k), and an always-on copy of the unit switches for the fixed
+units, so every unit sees the same drop.
+
+## Up sources out of saturation at ss, 1.62 V, -20 C
+
+With cascodes of 10/1 and 20/0.5 the up source had 0.17 to 0.19 V across it against a Vdsat of
+0.22 V, and the steps fell to 0.35 %. A long cascode needs about 1.28 V of Vsg at that corner.
+The first cascode bias (one long diode) also did not track the cascode's threshold.
+Fix: a cascode bias stack whose lower device copies the cascode at its density and whose upper
+device runs in triode and sets the margin. Steps are now 0.42 to 0.50 % at all three corners.
+
+## A net named gnd inside a subcircuit
+
+A cascode gate node named `gnd` inside cp_pump was ngspice's global ground, so the transmission
+gate on it shorted vbnc to ground and the operating point put ibias at 35 V.
+Fix: no net in a subcircuit is called gnd.
+
+## No model below 0.42 um
+
+A 0.40 um NMOS stopped ngspice with "Error on line 770". The kit bins nfet_01v8 from 0.42 um.
+Fix: 0.42 um is the smallest width used.
+
+## Switching charge of the split-cascode pump
+
+The trim reads (Iup - Idn) x 2 ns a pulse, 0.2 fC an LSB, so the charge that the steering edges
+add must stay near 0.05 fC. In periodic steady state with in-phase 2 ns pulses the first cut
+added 2.8 fC a pulse at typical. The off-side cascode keeps conducting in weak inversion after its
+switch opens, so its source node falls by 0.15 to 0.3 V during the off time. The charge that
+recharges it at the next turn-on comes out of the source node, which settles slowly through a
+1 pF-class node, and the up and down sides do this differently. The first whole-macro run at
+typical ended on code 28 against a DC best code of 32.
+
+What was tried, with the charge per pulse at tt, ss_cold and ff_hot (ideal 100 ps drive unless
+noted):
+
+| change | tt | ss_cold | ff_hot | kept |
+|---|---|---|---|---|
+| cascodes 20/0.5 x 4 (first cut) | +2.8 fC | | | no |
+| cascodes 10/0.5, weak cascode bias | -0.08 | -0.13 | -0.32 | no: steps 0.35 % at ss_cold |
+| cascodes 10/0.15 | -2.6 | -3.3 | -1.1 | no |
+| MIM decoupling on the four bias lines | worse at W = 80 | | | yes, for the line kicks |
+| 3.9 pF on the up source node, NMOS cascodes 14/1 | -0.07 | -0.16 | +0.04 | yes |
+| the same with the real PFD | +0.65 | +0.64 | +0.77 | |
+| half-size feedthrough dummies on the cascode source nodes (real PFD) | +0.73 | +0.95 | +0.83 | yes |
+| cascode gates steered between the bias and an off level | +2 to +33 | | | no: the gate charge moved the bias lines, and the NMOS gates settled slowly through their transmission gates |
+
+With the dummies the charge no longer moves much with the corner, so a compensation cell of 3.5
+units was added beside the half cell: always on in the main pump and steered off in the replica
+while it decides. With the real PFD the replica then crosses zero 0.15 LSB from the ideal point
+at typical and at ff_hot and 1.25 LSB off at ss_cold. This is a first-cut correction that rests
+on a simulated constant. Steering at the cascode gates, which removes the mechanism, is still
+open and listed in signoff/pending.
+
+## Loose tolerances spoil the linearity fit
+
+The linearity bench at a 100 ps maximum step and reltol 1e-3 gave an INL of 12 % against 2.4 %
+at a 20 ps step and reltol 1e-4, because the charge of each 10 ns cycle is a small difference of
+two large integrals.
+Fix: the bench runs at reltol 1e-4 with the time step held to 20 ps.
+
+## Search logic
+
+- An instance named `cell` is a SystemVerilog keyword. read_slang failed in the synthesis branch,
+  which Icarus never reads. Fix: the kit gate instance is named gate_cell.
+- A `run` in a .control section under `ngspice -b` ran the transient twice, and the second pass met
+  a finished Icarus. Fix: no `run`, and the macro bench ends its control section with `quit`.
+- The edge detector of trim_en on the gated clock kept a stale 1, so a second trim never started.
+  Fix: the edge flop runs on the free-running clock with the synchronisers.
+
+## Comparator, buffer and precharge switch
+
+- The StrongARM outputs drove the NAND set-reset latch directly, whose load depended on the
+  stored state. This gave about 1.15 mV of hysteresis, and 1 mV inputs were missed at tt and
+  ff_hot. Fix: identical inverters on both latch outputs.
+- Devices written `m=N` drew the mismatch of one finger, because the kit's mismatch formula reads
+  `mult`; comparator offset sigma came out near 2.8 mV. Fix: `m=N mult=N` on every multiple device,
+  in every block.
+- The precharge switch's gate was discharged while the top-plate PMOS of its bootstrap was still
+  on, which pulled vbuf about 20 mV down and left 2.6 mV on release. Fix: a kick capacitor turns
+  that PMOS off first.
+- An inverter-driven half-size dummy cancelled only about half of the switch's charge, because its
+  gate swings vdd instead of vbuf + vdd. Fix: a bootstrapped dummy, on a fourth, delayed phase so
+  that its gate rises before its bottom plate is released.
+- The buffer took about 90 ns to wake at ss_cold with its Miller capacitor parked across the
+  supply. Fix: park the output at vdd too, and use L 0.5 mirrors; wake now takes 40 to 54 ns.
+- Kickback was 1.5 mV at ff_hot through the preamplifier. Fix: cascodes on both preamplifier
+  stages (0.02 to 0.03 mV).
+- The comparator leaked 0.74 uA with en low at ff_hot through L 0.15 logic PMOS. Fix: L 0.25
+  (1.7 nA), at the cost of decision time at ss_cold (0.84 to 1.1 ns).
+- The comparator bench failed under mismatch when the offset exceeded 1 mV, because its 1 mV
+  steps never toggled. Fix: the deck finds the offset first and centres the steps on it.
+
+## PFD
+
+- The trim stretch switched its current sink at the drain, and the long mirror dumped its channel
+  charge onto the ramp: 1.1 ns instead of 2. Fix: the sink is steered between vdd and the ramp.
+- An inverter detecting the end of the ramp switched in weak inversion at ss, 1.62 V, -20 C and
+  stretched the overlap to 2.6 ns; a PMOS-threshold detector over-compensated (3.0 to 3.9 ns).
+  Fix: an NMOS sense device against a mirrored load, biased only in trim mode, with a small diode
+  so that it settles within a cycle.
+- The complement path of each output pair (an inverter and a transmission gate) ran 20 ps off the
+  true path, so the up pair crossed at 53 % with both PMOS switches off. Fix: both outputs of a
+  pair come from the flop's two latch outputs through one NAND and one NOR.
+- Minimum-size latches drove the output gates directly, so a 0.3 ns lead read as 336 ps. Fix:
+  buffers after the latch.
+- Shared select lines of the trim-mode ties put 1.35 ps of clock skew and 2.65 ps of width skew on
+  the outputs at ss_cold. Fix: separate select drivers.
+- The first cut had 11 ps of replica width mismatch (sigma). Fix: the multiplexer at the flop
+  clocks, ties between the two flops in trim mode, and larger replica output gates (1.9 ps).
+
+## Whole macro
+
+- The first macro run read the copy's code sweep 25 ns a code, and its best code came out one to
+  two codes high, because a code step of the pump settles with a 25 ns time constant. Fix: the
+  copy sweeps codes 16 to 47 at 50 ns a code, and the measure fails if the best lies at the edge.
+- Off trim bits went to ground, so their drains swung 1.45 V at every code change and kicked vbp.
+  Fix: off bits go to a node that a small cascode holds near the source node.
+- The replica was parked during precharge and started its 16 pulses from a cold state; the first
+  pulses carried about 9 fC more in all, 2.7 LSB at typical. Fix: the replica pumps through
+  precharge and decide as well (en_rep covers the whole bit), so only prech and strobe frame the
+  16 pulses.

@@ -36,6 +36,12 @@ rref ref_source ref 1k
 vfb fb_source 0 pulse(0 {vdd} 1n 100p 100p 4.9n 10n)
 rfb fb_source fb 1k
 
+* start with both flops clear, as in a locked loop
+* A tristate PFD on two free-running clocks keeps whichever pairing of edges its first state
+* gives. From an operating point with up set, the first fb edge only resets it, and every later
+* ref edge then reads as 9 ns early, so each run starts from the cleared state.
+.ic v(xpfd.q_up)=0 v(xpfd.q_dn)=0
+
 .control
 set num_threads=1
 let phase = vector(21)

@@ -129,3 +129,12 @@ Fix: the bench runs at reltol 1e-4 with the time step held to 20 ps.
   pulses carried about 9 fC more in all, 2.7 LSB at typical. Fix: the replica pumps through
   precharge and decide as well (en_rep covers the whole bit), so only prech and strobe frame the
   16 pulses.
+
+## Benches
+
+- The linearity bench gave 148 % of full scale at ff_hot in `signoff run`, while a plain
+  `ngspice -b` of the same deck gave 3.9 %. Under the sign-off's start-up file (ngbehavior=hsa)
+  the operating point at ff_hot came out with the up flop set. With fb's first edge 0 to 0.3 ns
+  into the run, that edge only reset the set flop, and from then on each ref edge read as 9 ns
+  early: the PFD held the other pairing of the two free-running clocks, and four points carried
+  about 160 fC a cycle. Fix: the bench clears both flops with `.ic`, the state of a locked loop.

@@ -43,7 +43,7 @@ line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every miss is on the
 | untrimmed \|Iup-Idn\| at code 32, reported | | 1.80 % | 1.12 % | 1.87 % | codesweep |
 | trim_en to done | <= 160 cycles | 135.3 | 135.3 | 135.3 | macro |
 | trimmed code against the DC best code | within 1 | 1 (28 / 29) | 1 (29 / 30) | 2 (27 / 29) | macro |
-| charge against phase error, deviation from a line | <= 3 % | 3.23 % | | | linearity |
+| charge against phase error, deviation from a line | <= 3 % | 3.23 % | 2.68 % | 3.83 % | linearity |
 | supply current, normal mode (with 20 uA for the logic) | <= 200 uA | 177 uA | | | macro |
 | supply current, trim (with 20 uA for the logic) | <= 450 uA | 294 uA | | | macro |
 | buffer phase margin, worse of two loads | >= 60 deg | 85.9 deg | 98.3 deg | 73.7 deg | buffer |
@@ -52,9 +52,10 @@ line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every miss is on the
 | outputs unknown after reset (Icarus) | 0 | 0 | | | reset |
 | flow violations, setup and hold slack | 0, >= 0, >= 0 | not run | | | |
 
-Every figure above is from the schematic, since no block is drawn yet, and comes from
-`signoff sim signoff/cptrim.toml BENCH --corner CORNER` with the bench named in the last column;
-`make test` runs the same benches through `signoff run`. Rows that are missed or not built are
+Every figure above is from the schematic, since no block is drawn yet. All come from one
+`make test` on a clean clone of the commit "Linearity bench starts with both PFD flops clear"
+(2026-12-21), whose `signoff run signoff/cptrim.toml` ran the bench named in the last column at
+each corner; `signoff sim signoff/cptrim.toml BENCH --corner CORNER` reruns one of them. Rows that are missed or not built are
 in `signoff/pending` with their reasons. The blocks' own budgets and the review's covering runs
 are rows of `signoff/blocks.toml`, and `doc/design_review.rst` gives their figures.
 

@@ -38,8 +38,8 @@ rfb fb_source fb 1k
 
 * start with both flops clear, as in a locked loop
 * A tristate PFD on two free-running clocks keeps whichever pairing of edges its first state
-* gives. From an operating point with up set, the first fb edge only resets it, and every later
-* ref edge then reads as 9 ns early, so each run starts from the cleared state.
+* gives. From an operating point with up set, the first fb edge sets dn, which resets both, and
+* every later ref edge then reads as 9 ns early, so each run starts from the cleared state.
 .ic v(xpfd.q_up)=0 v(xpfd.q_dn)=0
 
 .control

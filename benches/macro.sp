@@ -13,7 +13,10 @@ vdd vdd 0 {vdd}
 vbias_supply bias_supply 0 {vdd}
 ibias bias_supply ibias 10u
 xdut vdd 0 ibias ref fb rst_n trim_en code_frc code_in0 code_in1 code_in2 code_in3 code_in4 code_in5
-+ tm_up tm_dn cpout code0 code1 code2 code3 code4 code5 done cptrim
++ tm_up tm_dn cpout_pin code0 code1 code2 code3 code4 code5 done cptrim
+
+* ammeter at the pump's pin, so the residual excludes the loop filter's discharge
+vpin cpout_pin cpout 0
 
 * reference, 1 kohm and 100 ps edges
 vref ref_source 0 pulse(0 {vdd} 1n 100p 100p 4.9n {period})
@@ -83,7 +86,7 @@ vsweep4 sweep4 0 pwl(0 {vdd} 800n {vdd} 800.1n 0)
 vsweep5 sweep5 0 pwl(0 0 800n 0 800.1n {vdd})
 
 .save v(vdd) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(cpout) v(trim_en)
-.save i(vdd) i(vhold) i(vout2)
+.save i(vdd) i(vpin) i(vout2)
 
 * trim time, in reference cycles from trim_en
 .meas tran done_at when v(done)={vdd/2} rise=1
@@ -96,8 +99,10 @@ vsweep5 sweep5 0 pwl(0 0 800n 0 800.1n {vdd})
 .meas tran idd_normal_ua param='-idd_normal_a*1e6 + logic_ua'
 
 * residual with tm_up and tm_dn held, a cycle at a time after the switch to test mode
-.meas tran residual_early avg i(vhold) from=1700n to=1710n
-.meas tran residual_late avg i(vhold) from=1790n to=1800n
+* Read at the pump's pin: the hold source also takes the loop filter's discharge, which decays
+* with the filter's 160 ns time constant and would add to or mask the pump's own mismatch.
+.meas tran residual_early avg i(vpin) from=1700n to=1710n
+.meas tran residual_late avg i(vpin) from=1790n to=1800n
 .meas tran residual_pct param='100*abs(residual_late)/20u'
 .meas tran residual_drift_pct param='100*abs(residual_late - residual_early)/20u'
 

@@ -51,8 +51,10 @@ says otherwise; the run named in the last column reproduces them.
      - major
      - Reading Iup and Idn one at a time pulled the dump to a rail.
      - The residual is read with tm_up and tm_dn both held and cpout at 0.9 V.
-     - Macro bench: the pin current moves 0.23 % of 20 uA between the cycle 100 ns after
-       the change to test mode and the cycle 190 ns after it.
+     - Macro bench, read at the macro's cpout pin: the pump's current moves 0.03 % of 20 uA at
+       tt and 0.06 % at ff_hot between the cycle 100 ns after the change to test mode and the
+       cycle 190 ns after it. An earlier read at the hold source took in the loop filter's
+       discharge as well (doc/failures.md).
    * - R6
      - major
      - The mismatch budget left out the mean, and the unit fingers were too narrow.

@@ -23,8 +23,9 @@ says otherwise; the run named in the last column reproduces them.
      - The steering pair sits between each source and two cascodes, so cpout sees only the drain
        of its own cascode.
      - ``signoff sim signoff/blocks.toml charge``: the main pump's charge a 2 ns pulse against
-       its DC mismatch at codes 0, 32, 63 and 0.5, 0.9, 1.05 V. The worst of the nine points is 2.5 fC at typical and 2.8 fC at ff_hot against a 0.12 fC budget, so the row is listed. The dump no longer
-       reaches cpout, but the cascodes' own switching charge remains (R11).
+       its DC mismatch at codes 0, 32, 63 and 0.5, 0.9, 1.05 V. The worst of the nine points is
+       2.5 fC at typical and 2.8 fC at ff_hot against a 0.12 fC budget, so the row is listed.
+       The dump no longer reaches cpout, but the cascodes' own switching charge remains (R11).
    * - R2
      - blocker
      - Charge sharing on the replica node leaked its signal back to vbuf.

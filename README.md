@@ -30,9 +30,9 @@ line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every miss is on the
 
 | row | limit | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|---|
-| residual \|Iup-Idn\| after trim at 0.9 V | <= 1.0 % | 0.52 % | 0.74 % | 0.92 % | macro |
+| residual \|Iup-Idn\| after trim at 0.9 V, at the pump pin | <= 1.0 % | 0.87 % | 1.02 % | 1.38 % | macro |
 | residual under mismatch, mean + 3 sigma (16 seeds) | <= 1.5 % | 6.97 % | | | macro, samples |
-| residual, stretch | <= 0.5 % | 0.52 % | | | macro |
+| residual, stretch | <= 0.5 % | 0.87 % | | | macro |
 | mismatch 0.50 to 1.05 V at 1.62 V, worst of -20 and 110 C | <= 2 % | 0.82 % | 0.81 % | 0.83 % | compliance |
 | each current 0.50 to 1.05 V against 0.9 V | within 5 % | 0.13 % | 0.23 % | 0.11 % | compliance |
 | mismatch 0.40 to 1.20 V, stretch | <= 2 % | 1.65 % | 2.16 % | 1.35 % | compliance |
@@ -53,10 +53,11 @@ line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every miss is on the
 | flow violations, setup and hold slack | 0, >= 0, >= 0 | not run | | | |
 
 Every figure above is from the schematic, since no block is drawn yet. All come from one
-`make test` on a clean clone of the commit "Linearity bench starts with both PFD flops clear"
-(2026-12-21), whose `signoff run signoff/cptrim.toml` ran the bench named in the last column at
-each corner; `signoff sim signoff/cptrim.toml BENCH --corner CORNER` reruns one of them. Rows that are missed or not built are
-in `signoff/pending` with their reasons. The blocks' own budgets and the review's covering runs
+`make test` on a clean clone of the commit "Macro bench reads the residual at the pump pin, not
+through the loop filter" (2026-12-21), whose `signoff run signoff/cptrim.toml` ran the bench
+named in the last column at each corner; `signoff sim signoff/cptrim.toml BENCH --corner CORNER`
+reruns one of them. Rows that are missed or not built are in `signoff/pending` with their
+reasons. The blocks' own budgets and the review's covering runs
 are rows of `signoff/blocks.toml`, and `doc/design_review.rst` gives their figures.
 
 ## Commands

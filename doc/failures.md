@@ -140,8 +140,8 @@ Fix: the bench runs at reltol 1e-4 with the time step held to 20 ps.
   about 160 fC a cycle. Fix: the bench clears both flops with `.ic`, the state of a locked loop.
 - The macro bench read the residual as the current into the 0.9 V hold source, which also took
   the loop filter's discharge (8 kohm and 20 pF, 160 ns). Normal-mode pumping before test mode
-  leaves the filter a few mV off 0.9 V, and that current had the opposite sign to the pump's
-  mismatch at all three corners: it read 0.52 % at tt and 0.92 % at ff_hot where the pump's own
-  pin current is 0.87 % and 1.38 %. The 0.23 % drift taken as R5's covering figure was mostly this
+  leaves the filter about 2 mV off 0.9 V, and that current had the opposite sign to the pump's
+  mismatch at all three corners: it read 0.52 %, 0.74 % and 0.92 % at tt, ss_cold and ff_hot
+  where the pump's own pin current is 0.87 %, 1.02 % and 1.38 %, so the residual row is missed. The 0.23 % drift taken as R5's covering figure was mostly this
   decay. Fix: an ammeter at the macro's cpout pin; the pump's own current then moves 0.03 % at tt
   between the two reads.

@@ -31,7 +31,7 @@ line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every miss is on the
 | row | limit | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|---|
 | residual \|Iup-Idn\| after trim at 0.9 V, at the pump pin | <= 1.0 % | 0.87 % | 1.02 % | 1.38 % | macro |
-| residual under mismatch, mean + 3 sigma (16 seeds) | <= 1.5 % | 6.97 % | | | macro, samples |
+| residual under mismatch, mean + 3 sigma (16 seeds) | <= 1.5 % | 3.83 % | | | macro, samples |
 | residual, stretch | <= 0.5 % | 0.87 % | | | macro |
 | mismatch 0.50 to 1.05 V at 1.62 V, worst of -20 and 110 C | <= 2 % | 0.82 % | 0.81 % | 0.83 % | compliance |
 | each current 0.50 to 1.05 V against 0.9 V | within 5 % | 0.13 % | 0.23 % | 0.11 % | compliance |

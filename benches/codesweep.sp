@@ -1,15 +1,43 @@
 * Code sweep of the main pump at 0.9 V output
 
-.include fixture/pump_dc.inc
+.include fixture/pump_test.inc
+vout out 0 0.9
 
-* tight tolerance, so a 0.1 uA trim step is resolved to 0.2 %
-.option reltol=1e-5
+* codes 0 to 63, 30 ns each, once the bias lines have settled from start-up
+* A code step settles to 1 nA within 30 ns; start-up takes about 2 us to reach 0.005 %.
+.param t_sweep=2.5u t_code=30n
+vcode0 code0_in 0 pulse(0 {vdd} {t_sweep + t_code} 100p 100p {t_code - 100p} {2*t_code})
+vcode1 code1_in 0 pulse(0 {vdd} {t_sweep + 2*t_code} 100p 100p {2*t_code - 100p} {4*t_code})
+vcode2 code2_in 0 pulse(0 {vdd} {t_sweep + 4*t_code} 100p 100p {4*t_code - 100p} {8*t_code})
+vcode3 code3_in 0 pulse(0 {vdd} {t_sweep + 8*t_code} 100p 100p {8*t_code - 100p} {16*t_code})
+vcode4 code4_in 0 pulse(0 {vdd} {t_sweep + 16*t_code} 100p 100p {16*t_code - 100p} {32*t_code})
+vcode5 code5_in 0 pulse(0 {vdd} {t_sweep + 32*t_code} 100p 100p {32*t_code - 100p} {64*t_code})
+rcode0 code0_in code0 1k
+rcode1 code1_in code1 1k
+rcode2 code2_in code2 1k
+rcode3 code3_in code3 1k
+rcode4 code4_in code4 1k
+rcode5 code5_in code5 1k
+
+* Gear integration: trapezoidal steps ring on the held output by several microamps
+* a point in this static state, though their average is right.
+.option method=gear reltol=1e-5
 
 .control
 set num_threads=1
-dc vcode 0 63 1
-let pin = i(vout)
+tran 0.1n 4.42u 0 1n
+
+* pin current over the last 5 ns of each code's window
+linearize i(vout)
+let pin = vector(64)
+let index = 0
+while index < 64
+  let last = floor((2.5u + (index + 1)*30n)/0.1n + 0.5) - 1
+  let pin[index] = mean(i(vout)[last - 50, last])
+  let index = index + 1
+end
 .include measure/codesweep.ctl
+quit
 .endc
 
 .end

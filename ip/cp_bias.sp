@@ -1,6 +1,6 @@
-* Pump bias and dump dividers
+* Pump bias
 
-.subckt cp_bias vdd vss ibias vbp vbpc vbn vbnc dump_m dump_r ibn_buf ibn_cmp ibn_dly
+.subckt cp_bias vdd vss ibias vbp vbpc vbn vbnc ibn_m ibn_r ibn_buf ibn_cmp ibn_dly
 
 * reference: the sink's 4/10 unit, m=10 against each sink's 20, so a pump sinks 2 x ibias
 * Wide-swing diode: the gate is taken above the cascode, so nref sits where the sinks' drains do.
@@ -27,6 +27,8 @@ xnaux vbpa vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=10 m=2 mult=2 ad=1.16 as=1.
 xpaux vbpa vbpa vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * block currents, 5 uA each; a block that powers down opens its own end
+xpfm ibn_m vbpa vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=5 mult=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpfr ibn_r vbpa vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=5 mult=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpbuf ibn_buf vbpa vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=5 mult=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpcmp ibn_cmp vbpa vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=5 mult=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpdly ibn_dly vbpa vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=5 mult=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -40,14 +42,6 @@ xnvbnc vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 m=1 ad=0.145 as=0.145
 xnvbpc vbpc vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=10 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpvbpt pcs vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 m=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xpvbpc vbpc vbpc pcs vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* dump dividers: 60 kohm Thevenin near 0.85 V, so 3.2 uA moves a dump under 0.2 V
-xrdmt vdd dump_m vss sky130_fd_pr__res_high_po w=0.35 l=124.7
-xrdmb dump_m vss vss sky130_fd_pr__res_high_po w=0.35 l=111.6
-xcdm dump_m vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xrdrt vdd dump_r vss sky130_fd_pr__res_high_po w=0.35 l=124.7
-xrdrb dump_r vss vss sky130_fd_pr__res_high_po w=0.35 l=111.6
-xcdr dump_r vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * line decoupling: about 1.8 pF a line, to the rail that its gates are referred to
 xcdvbp vdd vbp sky130_fd_pr__cap_mim_m3_1 w=30 l=30

@@ -1,6 +1,6 @@
 * Cascoded current-steering charge pump
 
-.subckt cp_pump vdd vss vbp vbpc vbn vbnc upb up dn dnb half code0 code1 code2 code3 code4 code5 out dump
+.subckt cp_pump vdd vss vbp vbpc vbn vbnc ibn enf en upb up dn dnb half code0 code1 code2 code3 code4 code5 out dump
 
 * up source: unit 0.5/10 at 0.1 uA (gm/Id near 8), 168 fixed units are 84 % of 20 uA
 xpfix vdd vbp fix vdd sky130_fd_pr__pfet_01v8 w=0.5 l=10 m=168 mult=168 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -20,13 +20,6 @@ xpb5 vdd vbp bit5 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=10 m=32 mult=32 ad=0.145 a
 xph1 vdd vbp halfmid vdd sky130_fd_pr__pfet_01v8 w=0.5 l=10 m=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xph2 halfmid vbp bith vdd sky130_fd_pr__pfet_01v8 w=0.5 l=10 m=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* switching-charge cell: 3.5 units that go with the half cell, always on in the main and off in the
-* replica while it decides, so the replica reads 0.35 uA less and cancels the +0.8 fC that the
-* switch and cascode edges add to each 2 ns pulse
-xpc1 vdd vbp bitc vdd sky130_fd_pr__pfet_01v8 w=0.5 l=10 m=3 mult=3 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xpc2 vdd vbp compmid vdd sky130_fd_pr__pfet_01v8 w=0.5 l=10 m=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xpc3 compmid vbp bitc vdd sky130_fd_pr__pfet_01v8 w=0.5 l=10 m=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-
 * bit drivers: one inverter a bit, its output drives both steering switches
 xib0p codeb0 code0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xib0n codeb0 code0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -43,9 +36,8 @@ xib5n codeb5 code5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.1
 xihp halfb half vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xihn halfb half vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* bit steering: on to the source node, off to boff, which a cascode holds near the source node's
-* voltage, so a code change swings no drain and kicks nothing onto vbp.
-* One 0.42/0.15 switch a unit, so every unit sees the same drop.
+* bit steering: on to sp, off to boff, which a cascode holds near sp, so a code change swings
+* no drain and kicks nothing onto vbp. One 0.42/0.15 switch a unit, so every unit sees the same drop.
 xsb0p bit0 codeb0 sp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xsb0o bit0 code0 boff vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xsb1p bit1 codeb1 sp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=2 mult=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -58,46 +50,112 @@ xsb4p bit4 codeb4 sp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=16 mult=16 ad=0
 xsb4o bit4 code4 boff vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=16 mult=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xsb5p bit5 codeb5 sp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=32 mult=32 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xsb5o bit5 code5 boff vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=32 mult=32 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xscp bitc halfb sp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=4 mult=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xsco bitc half boff vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=4 mult=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xshp bith halfb sp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xsho bith half boff vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* off bits' sink: the up cascode at a third of its density, for the 3 uA of mid-code
-xcoff vss vbpc boff vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* off bits' sink: the up cascode at a third of its density, opened with the pump
+xcoff boffd vbpc boff vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xoffen boffd en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* up steering pair: near the rail, 2/0.15 drops under 10 mV at 20 uA
-xsuo sp upb upo vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsud sp up upd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* park: while off, the source and sink nodes are pulled to their rails at once. The channel
+* charge of the sources then leaves within a few ns, as fast as it returns at start, so a main
+* pump that parks while the replica starts cancels the replica's kick on vbp and vbn.
+xpksp sp en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpkbo boff en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnksn sn enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* feedthrough dummies: half-size and shorted, on the complementary gate signal,
-* so a switch edge leaves no charge on the cascode's source node
-xduo upo up upo vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdud upd upb upd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xddo dno dnb dno vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xddd dnd dn dnd vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-
-* up cascodes: 10/0.5, small because the off node's swing is charge that reaches out
-xcuo out vbpc upo vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 m=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xcud dump vbpc upd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 m=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-
-* down cascodes: 14/1, sized so their switching charge balances the up side's at 2 ns
-xcdo out vbnc dno vss sky130_fd_pr__nfet_01v8 w=14 l=1 m=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
-xcdd dump vbnc dnd vss sky130_fd_pr__nfet_01v8 w=14 l=1 m=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
-
-* down steering pair
-xsdo dno dn sn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsdd dnd dnb sn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* up cascode: its drain sw_up never moves, because the dump sits at out's voltage
+xcu sw_up vbpc sp vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * down sink: 800 um2 at gm/Id near 12, so its Vdsat stays under 0.2 V hot
 xnsink sn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=10 m=20 mult=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* source node held by 3.9 pF: its droop when a path turns on is charge that the out path never gets back
-xcsp vdd sp sky130_fd_pr__cap_mim_m3_1 w=44 l=44
+* down cascode
+xcd sw_dn vbnc sn vss sky130_fd_pr__nfet_01v8 w=14 l=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
+
+* steering pairs: NMOS at out's voltage, 2/0.15 drops 16 mV at 20 uA with the boosted gate at ss_cold
+xsuo sw_up gup_out out vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsud sw_up gup_dump dump vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsdo out gdn_out sw_dn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsdd dump gdn_dump sw_dn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* half-size dummies on the opposite gate, so each switch's channel charge is taken back on out and dump
+xduo out gup_dump out vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdud dump gup_out dump vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xddo out gdn_dump out vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xddd dump gdn_out dump vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* gate bootstraps: each gate sits at the dump's voltage when off and is lifted by about 0.85 vdd
+* through 30 fF when its PFD line rises. The cross-coupled restore pair puts the off gate of each
+* pair back at the dump every edge. L 0.5 keeps their leakage under 20 pA at 110 C.
+xcbuo gup_out up sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcbud gup_dump upb sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xrbuo gup_out gup_dump dump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrbud gup_dump gup_out dump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xcbdo gdn_out dn sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcbdd gdn_dump dnb sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xrbdo gdn_out gdn_dump dump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrbdd gdn_dump gdn_out dump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* gate clamps: all four gates at ground while the pump is off, so no switch can leak sw_dn or sw_up to out
+xkuo gup_out enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xkud gup_dump enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xkdo gdn_out enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xkdd gdn_dump enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* enable inverters: en runs the pump, enf its dump follower, which starts first
+xiep enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xien enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xifp enfb enf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xifn enfb enf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* follower bias: ibn (5 uA) into a diode, opened and grounded while enf is low
+xfbs ibn enf fbias vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfbd fbias fbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfbg fbias enfb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* dump follower: two-stage Miller amplifier in unity gain from out to dump. A second stage is
+* needed because the dump carries Iup - Idn (3.2 uA at code 0 or 63): one stage of 100 uS would
+* leave 32 mV between dump and out, and the switch nodes would carry that onto out.
+xft ftail fbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 16 um2 a side, small for little load on the replica node
+xfia fmir dump ftail vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xfib fx out ftail vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* long mirror, so its offset adds little to the pair's
+xfla fmir fmir vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xflb fx fmir vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Output stage: 25 uA at the mirror's current a square, so little systematic offset, and short,
+* so its gate (fx) stays light enough to settle in a few cycles. The sink takes a whole 20 uA
+* when only the up current is steered to the dump (tm_dn alone, or a long down pulse).
+xfo dump fx vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=5 mult=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfs dump fbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=5 mult=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Miller capacitor and nulling resistor, for 60 degrees with the 1.5 pF dump
+xfcc fz dump sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xfrz fxr fz vss sky130_fd_pr__res_high_po w=0.69 l=15
+
+* Off, the output stage's gate is held at vdd and the Miller capacitor is emptied onto the dump.
+* Started, the capacitor then needs only tens of mV, so the follower settles within a few cycles;
+* left charged to vdd it slewed for 350 ns at 5 uA.
+xfoff fx enf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xfmn fx enf fxr vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xfmp fx enfb fxr vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xfzn fz enfb dump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xfzp fz enf dump vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* dump: 1.5 pF holds it within 15 mV through a lone 20 uA, 1 ns pulse
+xcdump dump vss sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
+
+* dump tie: while the pump is parked a transmission gate holds the dump at out. The follower
+* then settles against it, its output sink fed through the gate, before the pump starts, and the
+* switch nodes land on their working voltages at once.
+xdtn dump enb out vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xdtp dump en out vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * wire estimate: source and sink nodes span the unit array
 cwsp sp vss 20f
 cwsn sn vss 10f
+cwup sw_up vss 3f
+cwdn sw_dn vss 3f
 cwout out vss 5f
 cwdump dump vss 5f
 

@@ -5,7 +5,9 @@
 module tb_search;
 
   localparam realtime Period = 10ns;
-  localparam int SearchCycles = 132;
+  localparam int SearchCycles = 152;
+  localparam int ParkedCycles = 6;
+  localparam int FirstPrecharge = 29;
   localparam int CycleLimit   = 160;
 
   logic       clk = 1'b0;
@@ -65,19 +67,22 @@ module tb_search;
     if (trim_mode) begin
       if (!en_trim || !half_off) fail("en_trim or half_off low during the search");
       if (prech && strobe) fail("prech and strobe high together");
-      if ((prech || strobe) && !en_rep) fail("replica idle during a precharge or decide cycle");
+      if (!prech && !en_rep) fail("replica parked outside the wake");
+      if (!prech && searched_bits == 0 && wake_edges != ParkedCycles)
+        fail("replica started before the first integration without a full wake");
 
-      if (prech) precharge_edges++;
+      if (prech && !en_rep) wake_edges++;
+      else if (prech) precharge_edges++;
       else if (strobe) decide_edges++;
-      else if (en_rep) integrate_edges++;
-      else wake_edges++;
+      else integrate_edges++;
 
       if ((prech || en_rep || strobe) && code !== expected_trial(best, bit_index))
         fail($sformatf("bit %0d trial code %0d, expected %0d",
                        bit_index, code, expected_trial(best, bit_index)));
 
       if (strobe) begin
-        if (precharge_edges != 3 || integrate_edges != 16 || decide_edges != 1)
+        if (precharge_edges != (bit_index == 5 ? FirstPrecharge : 3) || integrate_edges != 16 ||
+            decide_edges != 1)
           fail($sformatf("bit %0d saw %0d precharge, %0d integrate and %0d decide edges",
                          bit_index, precharge_edges, integrate_edges, decide_edges));
         precharge_edges = 0;
@@ -149,7 +154,8 @@ module tb_search;
       fail($sformatf("best %0d: search took %0d cycles", best_code, cycles_search));
     if (cycles_total > CycleLimit)
       fail($sformatf("best %0d: %0d cycles from trim_en to done", best_code, cycles_total));
-    if (wake_edges != 12) fail($sformatf("best %0d: wake lasted %0d cycles", best_code, wake_edges));
+    if (wake_edges != ParkedCycles)
+      fail($sformatf("best %0d: replica parked for %0d wake cycles", best_code, wake_edges));
     if (searched_bits != 6) fail($sformatf("best %0d: %0d bits decided", best_code, searched_bits));
     if (code !== 6'(best_code))
       fail($sformatf("best %0d: search landed on %0d", best_code, code));

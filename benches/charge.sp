@@ -16,25 +16,30 @@ xclock clk 0 0 vdd vdd clock sky130_fd_sc_hd__clkbuf_1
 xnbuf ibn_buf ibn_buf 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xncmp ibn_cmp ibn_cmp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* in-phase clocks through 1 kohm with 100 ps edges, from 2.5 us
-vref ref_source 0 pulse(0 {vdd} 2501n 100p 100p 4.9n 10n)
+* in-phase clocks through 1 kohm with 100 ps edges
+vref ref_source 0 pulse(0 {vdd} 1n 100p 100p 4.9n 10n)
 rref ref_source ref 1k
-vfb fb_source 0 pulse(0 {vdd} 2501n 100p 100p 4.9n 10n)
+vfb fb_source 0 pulse(0 {vdd} 1n 100p 100p 4.9n 10n)
 rfb fb_source fb 1k
 .ic v(xpfd.q_up)=0 v(xpfd.q_dn)=0
 
-* Twelve points of 400 ns from 2.505 us, after the bias has settled from start-up: codes 0, 32
-* and 63 at 0.5, 0.9 and 1.05 V in trim mode, then code 32 at the three levels in normal mode.
-* Each point holds test mode (both currents to out) for 100 ns, then pumps for 30 cycles.
-vcode0 code0_in 0 pwl(0 {0*vdd} 4905n {0*vdd} 4905.1n {1*vdd} 6105n {1*vdd} 6105.1n {0*vdd})
-vcode1 code1_in 0 pwl(0 {0*vdd} 4905n {0*vdd} 4905.1n {1*vdd} 6105n {1*vdd} 6105.1n {0*vdd})
-vcode2 code2_in 0 pwl(0 {0*vdd} 4905n {0*vdd} 4905.1n {1*vdd} 6105n {1*vdd} 6105.1n {0*vdd})
-vcode3 code3_in 0 pwl(0 {0*vdd} 4905n {0*vdd} 4905.1n {1*vdd} 6105n {1*vdd} 6105.1n {0*vdd})
-vcode4 code4_in 0 pwl(0 {0*vdd} 4905n {0*vdd} 4905.1n {1*vdd} 6105n {1*vdd} 6105.1n {0*vdd})
-vcode5 code5_in 0 pwl(0 {0*vdd} 3705n {0*vdd} 3705.1n {1*vdd})
-vout out 0 pwl(0 0.5 2905n 0.5 2906n 0.9 3305n 0.9 3306n 1.05 3705n 1.05 3706n 0.5 4105n 0.5 4106n 0.9 4505n 0.9 4506n 1.05 4905n 1.05 4906n 0.5 5305n 0.5 5306n 0.9 5705n 0.9 5706n 1.05 6105n 1.05 6106n 0.5 6505n 0.5 6506n 0.9 6905n 0.9 6906n 1.05)
-vtm tm_in 0 pwl(0 0 5n 0 5.1n {vdd} 7n {vdd} 7.1n 0 20n 0 20.1n {vdd} 2605n {vdd} 2605.1n 0 2905n 0 2905.1n {vdd} 3005n {vdd} 3005.1n 0 3305n 0 3305.1n {vdd} 3405n {vdd} 3405.1n 0 3705n 0 3705.1n {vdd} 3805n {vdd} 3805.1n 0 4105n 0 4105.1n {vdd} 4205n {vdd} 4205.1n 0 4505n 0 4505.1n {vdd} 4605n {vdd} 4605.1n 0 4905n 0 4905.1n {vdd} 5005n {vdd} 5005.1n 0 5305n 0 5305.1n {vdd} 5405n {vdd} 5405.1n 0 5705n 0 5705.1n {vdd} 5805n {vdd} 5805.1n 0 6105n 0 6105.1n {vdd} 6205n {vdd} 6205.1n 0 6505n 0 6505.1n {vdd} 6605n {vdd} 6605.1n 0 6905n 0 6905.1n {vdd} 7005n {vdd} 7005.1n 0)
-vmode mode_in 0 pwl(0 {vdd} 6102n {vdd} 6102.1n 0)
+* start in test mode with the steering gates where their bootstraps hold them, so the operating
+* point is the running pump's and the bias needs no microseconds to settle
+.ic v(xcore.xmain.gup_out)={0.5 + 0.93*vdd} v(xcore.xmain.gdn_out)={0.5 + 0.93*vdd}
++ v(xcore.xmain.gup_dump)=0.5 v(xcore.xmain.gdn_dump)=0.5
+
+* Twelve points of 200 ns from 105 ns: codes 0, 32 and 63 at 0.5, 0.9 and 1.05 V in trim mode,
+* then code 32 at the three levels in normal mode. Each point holds test mode (both currents to
+* out) for 50 ns, then pumps for 15 cycles.
+vcode0 code0_in 0 pwl(0 {0*vdd} 1305n {0*vdd} 1305.1n {1*vdd} 1905n {1*vdd} 1905.1n {0*vdd})
+vcode1 code1_in 0 pwl(0 {0*vdd} 1305n {0*vdd} 1305.1n {1*vdd} 1905n {1*vdd} 1905.1n {0*vdd})
+vcode2 code2_in 0 pwl(0 {0*vdd} 1305n {0*vdd} 1305.1n {1*vdd} 1905n {1*vdd} 1905.1n {0*vdd})
+vcode3 code3_in 0 pwl(0 {0*vdd} 1305n {0*vdd} 1305.1n {1*vdd} 1905n {1*vdd} 1905.1n {0*vdd})
+vcode4 code4_in 0 pwl(0 {0*vdd} 1305n {0*vdd} 1305.1n {1*vdd} 1905n {1*vdd} 1905.1n {0*vdd})
+vcode5 code5_in 0 pwl(0 {0*vdd} 705n {0*vdd} 705.1n {1*vdd})
+vout out 0 pwl(0 0.5 305n 0.5 306n 0.9 505n 0.9 506n 1.05 705n 1.05 706n 0.5 905n 0.5 906n 0.9 1105n 0.9 1106n 1.05 1305n 1.05 1306n 0.5 1505n 0.5 1506n 0.9 1705n 0.9 1706n 1.05 1905n 1.05 1906n 0.5 2105n 0.5 2106n 0.9 2305n 0.9 2306n 1.05)
+vtm tm_in 0 pwl(0 {vdd} 155n {vdd} 155.1n 0 305n 0 305.1n {vdd} 355n {vdd} 355.1n 0 505n 0 505.1n {vdd} 555n {vdd} 555.1n 0 705n 0 705.1n {vdd} 755n {vdd} 755.1n 0 905n 0 905.1n {vdd} 955n {vdd} 955.1n 0 1105n 0 1105.1n {vdd} 1155n {vdd} 1155.1n 0 1305n 0 1305.1n {vdd} 1355n {vdd} 1355.1n 0 1505n 0 1505.1n {vdd} 1555n {vdd} 1555.1n 0 1705n 0 1705.1n {vdd} 1755n {vdd} 1755.1n 0 1905n 0 1905.1n {vdd} 1955n {vdd} 1955.1n 0 2105n 0 2105.1n {vdd} 2155n {vdd} 2155.1n 0 2305n 0 2305.1n {vdd} 2355n {vdd} 2355.1n 0)
+vmode mode_in 0 pwl(0 {vdd} 1902n {vdd} 1902.1n 0)
 xbtm tm_in 0 0 vdd vdd tm_up sky130_fd_sc_hd__buf_2
 xbtd tm_in 0 0 vdd vdd tm_dn sky130_fd_sc_hd__buf_2
 xbmode mode_in 0 0 vdd vdd trim_mode sky130_fd_sc_hd__buf_2
@@ -46,13 +51,17 @@ rcode4 code4_in code4 1k
 rcode5 code5_in code5 1k
 
 .option reltol=1e-5
+
+* A pulse's charge is a small difference of two large integrals. At the default trtol it came
+* out 0.1 fC off a run at tolerances ten times tighter; trtol 1 agrees within 0.005 fC.
+.option trtol=1
 .save i(vout) v(up) v(vdd)
 
 .control
 set num_threads=1
-tran 10p 7.305u 0 50p
+tran 10p 2.505u 0 50p
 
-* each point's test-mode current, its charge a cycle over the last ten cycles, and its width
+* each point's test-mode current, its charge a cycle over the last five cycles, and its width
 let supply = v(vdd)[0]
 let half = supply/2
 let pumped = integ(i(vout))
@@ -61,18 +70,18 @@ let normal_errors = vector(3)
 let widths = vector(12)
 let point = 0
 while point < 12
-  let start = 2.505u + point*400n
-  let read_from = start + 90n
-  let read_to = start + 100n
-  let charge_from = start + 300n
-  let charge_to = start + 400n
+  let start = 105n + point*200n
+  let read_from = start + 40n
+  let read_to = start + 50n
+  let charge_from = start + 150n
+  let charge_to = start + 200n
   meas tran steady avg i(vout) from=$&read_from to=$&read_to
   meas tran charge_a find pumped at=$&charge_from
   meas tran charge_b find pumped at=$&charge_to
   meas tran rise when v(up)=$&half rise=1 td=$&charge_from
   meas tran fall when v(up)=$&half fall=1 td=$&charge_from
   let width = fall - rise
-  let error = (charge_b - charge_a)/10 - steady*width
+  let error = (charge_b - charge_a)/5 - steady*width
   let widths[point] = width
   if point < 9
     let errors[point] = error

@@ -3,11 +3,11 @@
 .include fixture/pump_test.inc
 
 * output: held at 0.9 V while the bias settles, then ramped 0.4 to 1.2 V once for each code
-vout out 0 pwl(0 0.9 2.5u 0.9 2.51u 0.4 2.56u 0.4 3.56u 1.2 3.57u 0.4 3.62u 0.4 4.62u 1.2
-+ 4.63u 0.4 4.68u 0.4 5.68u 1.2)
+vout out 0 pwl(0 0.9 0.15u 0.9 0.16u 0.4 0.21u 0.4 1.21u 1.2 1.22u 0.4 1.27u 0.4 2.27u 1.2
++ 2.28u 0.4 2.33u 0.4 3.33u 1.2)
 
 * codes: a sweep first, then the best code and its neighbours, held by the series sources
-.param t_sweep=2.5u t_code=30n
+.param t_sweep=100n t_code=30n
 vcode0 code0_in 0 pulse(0 {vdd} {t_sweep + t_code} 100p 100p {t_code - 100p} {2*t_code})
 vcode1 code1_in 0 pulse(0 {vdd} {t_sweep + 2*t_code} 100p 100p {2*t_code - 100p} {4*t_code})
 vcode2 code2_in 0 pulse(0 {vdd} {t_sweep + 4*t_code} 100p 100p {4*t_code - 100p} {8*t_code})
@@ -37,12 +37,12 @@ set keep = "$curplot"
 
 * best code at 0.9 V from a sweep, the output held until the sweep ends
 alter @vout[pwl] = [ 0 0.9 5u 0.9 ]
-tran 0.1n 4.42u 0 1n
+tran 0.1n 2.02u 0 1n
 linearize i(vout)
 let pin = vector(64)
 let index = 0
 while index < 64
-  let last = floor((2.5u + (index + 1)*30n)/0.1n + 0.5) - 1
+  let last = floor((100n + (index + 1)*30n)/0.1n + 0.5) - 1
   let pin[index] = mean(i(vout)[last - 50, last])
   let index = index + 1
 end
@@ -67,7 +67,7 @@ if high > 63
 end
 print best
 
-* the three codes in turn, 1.07 us each from 2.5 us, as steady levels on the code inputs
+* the three codes in turn, 1.06 us each from 0.15 us, as steady levels on the code inputs
 foreach bit 0 1 2 3 4 5
   let levels = vector(3)
   let step = 0
@@ -83,31 +83,31 @@ foreach bit 0 1 2 3 4 5
   let v1 = levels[1]
   let v2 = levels[2]
   alter @vcode{$bit}[pulse] = [ 0 0 0 100p 100p 1n 2n ]
-  alter @vhold{$bit}[pwl] = [ 0 $&v0 3.565u $&v0 3.5651u $&v1 4.625u $&v1 4.6251u $&v2 ]
+  alter @vhold{$bit}[pwl] = [ 0 $&v0 1.215u $&v0 1.2151u $&v1 2.275u $&v1 2.2751u $&v2 ]
 end
-alter @vout[pwl] = [ 0 0.9 2.5u 0.9 2.51u 0.4 2.56u 0.4 3.56u 1.2 3.57u 0.4 3.62u 0.4 4.62u 1.2 4.63u 0.4 4.68u 0.4 5.68u 1.2 ]
+alter @vout[pwl] = [ 0 0.9 0.15u 0.9 0.16u 0.4 0.21u 0.4 1.21u 1.2 1.22u 0.4 1.27u 0.4 2.27u 1.2 2.28u 0.4 2.33u 0.4 3.33u 1.2 ]
 
-* both currents at the pin, then each alone with the other steered to the dump (tm_up or tm_dn
-* alone), where the dump follower takes it
+* both currents at the pin, then each alone with the other steered to the dump at 20 ns (tm_up or
+* tm_dn alone), where the dump follower takes it
 foreach mode 0 1 2
   if $mode = 1
-    alter @vdn[pwl] = [ 0 0 5n 0 5.1n $&supply 7n $&supply 7.1n 0 ]
-    alter @vdnb[pwl] = [ 0 $&supply 5n $&supply 5.1n 0 7n 0 7.1n $&supply ]
+    alter @vdn[pwl] = [ 0 $&supply 20.05n $&supply 20.15n 0 ]
+    alter @vdnb[pwl] = [ 0 0 20n 0 20.1n $&supply ]
   end
   if $mode = 2
-    alter @vdn[pwl] = [ 0 0 5n 0 5.1n $&supply 7n $&supply 7.1n 0 20n 0 20.1n $&supply ]
-    alter @vdnb[pwl] = [ 0 $&supply 5n $&supply 5.1n 0 7n 0 7.1n $&supply 20n $&supply 20.1n 0 ]
-    alter @vup[pwl] = [ 0 0 5n 0 5.1n $&supply 7n $&supply 7.1n 0 ]
-    alter @vupb[pwl] = [ 0 $&supply 5n $&supply 5.1n 0 7n 0 7.1n $&supply ]
+    alter @vdn[pwl] = [ 0 $&supply ]
+    alter @vdnb[pwl] = [ 0 0 ]
+    alter @vup[pwl] = [ 0 $&supply 20.05n $&supply 20.15n 0 ]
+    alter @vupb[pwl] = [ 0 0 20n 0 20.1n $&supply ]
   end
-  tran 0.1n 5.68u 0 1n
+  tran 0.1n 3.33u 0 1n
   linearize i(vout)
   let ramp = vector(99)
   let code = 0
   while code < 3
     let index = 0
     while index < 33
-      let sample = floor((2.56u + code*1.06u + index*31.25n)/0.1n + 0.5)
+      let sample = floor((0.21u + code*1.06u + index*31.25n)/0.1n + 0.5)
       let ramp[code*33 + index] = i(vout)[sample]
       let index = index + 1
     end

@@ -17,7 +17,7 @@ module cptrim_ctrl (
   output logic       done
 );
 
-  localparam int WakeCycles      = 32;
+  localparam int WakeCycles      = 35;
   localparam int SwapCycles      = 6;
   localparam int PrechargeCycles = 3;
   localparam int IntegrateCycles = 16;
@@ -32,7 +32,7 @@ module cptrim_ctrl (
   } state_t;
 
   state_t     state;
-  logic [4:0] count;
+  logic [5:0] count;
   logic [2:0] bit_index;
   logic [5:0] trial;
   logic       finished;
@@ -84,7 +84,7 @@ module cptrim_ctrl (
         Idle:
           if (trim_start) begin
             state     <= Wake;
-            count     <= 5'(WakeCycles - 1);
+            count     <= 6'(WakeCycles - 1);
             bit_index <= 3'd5;
             trial     <= MidCode;
             finished  <= 1'b0;
@@ -93,7 +93,7 @@ module cptrim_ctrl (
         Wake:
           if (count == 0) begin
             state <= Precharge;
-            count <= 5'(PrechargeCycles - 1);
+            count <= 6'(PrechargeCycles - 1);
           end else begin
             count <= count - 1'b1;
           end
@@ -101,7 +101,7 @@ module cptrim_ctrl (
         Precharge:
           if (count == 0) begin
             state <= Integrate;
-            count <= 5'(IntegrateCycles - 1);
+            count <= 6'(IntegrateCycles - 1);
           end else begin
             count <= count - 1'b1;
           end
@@ -122,7 +122,7 @@ module cptrim_ctrl (
             trial[bit_index - 1'b1] <= 1'b1;
             bit_index <= bit_index - 1'b1;
             state     <= Precharge;
-            count     <= 5'(PrechargeCycles - 1);
+            count     <= 6'(PrechargeCycles - 1);
           end
         end
 
@@ -147,7 +147,7 @@ module cptrim_ctrl (
       // The replica node and the replica's dump sit at vbuf from the start of the wake. The
       // replica starts, and the main pump parks, SwapCycles later, once both are there.
       prech     <= state == Wake || state == Precharge;
-      en_rep    <= state != Idle && !(state == Wake && count >= 5'(WakeCycles - SwapCycles));
+      en_rep    <= state != Idle && !(state == Wake && count >= 6'(WakeCycles - SwapCycles));
       strobe    <= state == Decide;
       done      <= finished;
     end

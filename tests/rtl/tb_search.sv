@@ -5,9 +5,9 @@
 module tb_search;
 
   localparam realtime Period = 10ns;
-  localparam int SearchCycles = 152;
+  localparam int SearchCycles = 155;
   localparam int ParkedCycles = 6;
-  localparam int FirstPrecharge = 29;
+  localparam int FirstPrecharge = 32;
   localparam int CycleLimit   = 160;
 
   logic       clk = 1'b0;

@@ -145,3 +145,42 @@ Fix: the bench runs at reltol 1e-4 with the time step held to 20 ps.
   where the pump's own pin current is 0.87 %, 1.02 % and 1.38 %, so the residual row is missed. The 0.23 % drift taken as R5's covering figure was mostly this
   decay. Fix: an ammeter at the macro's cpout pin; the pump's own current then moves 0.03 % at tt
   between the two reads.
+
+## Replica decision under mismatch
+
+The mismatch-breakdown bench (`benches/mismatch.sp`) shows that the first cut's spread of the
+replica's decision comes from the replica's own switching charge. Its charge beyond (Iup - Idn)
+x 2 ns moves by several tenths of a femtocoulomb from draw to draw, against a budget of 0.03 fC
+sigma, while width skew, precharge and comparator each stay near or below 0.05 % of nominal.
+The cause is the one that changes review C1 and C2 describe: two cascodes on one source node,
+whose node steps by their threshold difference and by the output-to-dump voltage at every
+change of path. The fix is the single-cascode pump with a dump follower in the plan. The figures
+are in doc/design_review.rst.
+
+The replica chain bench (`benches/chain.sp`) also shows the replica's charge a pulse drifting
+through each 16-pulse window after a one-code step, by about a third in the window after the
+step at typical. The dump divider (about 60 kohm on 1 pF) settles with a 60 ns time constant,
+and the split-cascode charge follows the dump voltage. The same fix removes the divider.
+
+## Mismatch and chain benches
+
+- The replica's charge a trim pulse came out 0.08 fC more negative (the main's 0.10 fC more
+  positive) at reltol 1e-4, a 50 ps maximum step and the default trtol of 7 than in a run at
+  reltol 1e-5 and a 10 ps step. A 20 ps maximum step alone was worse, not better. The local
+  truncation error, not the step limit, decides how well the switching edges are resolved.
+  Fix: both benches run their pulses at trtol 1, which agrees with the tight run within
+  0.005 fC at 1.8 times the CPU time. The charge bench still runs at the default trtol.
+- A DC sweep of all 64 codes with the PFD, replica node, buffer and comparator in the deck took
+  70 s, because every code step moves several bit lines by the supply and each point fell back
+  to gmin stepping. Fix: the best code is found by halving the range with eight operating points
+  (`benches/measure/bestcode.ctl`), which relies on the monotonic array that the code sweep rows
+  check.
+- `let decision = level > vmid` in a control block is an output redirection in ngspice. It
+  wrote a file named vmid and left a stray value. Fix: the scripts compare with gt and eq.
+- The first offset search shrank its step to nothing, and one draw stalled on one side of the
+  comparator's hysteresis, so the comparator never toggled in the read window. Fix: the search
+  current keeps a floor of 3 % of its first step, and the script fails if the comparator does
+  not toggle or the dither spans more than 0.5 mV.
+- The release error read 0.29 mV when the buffer had been enabled only 58 ns before the release,
+  against 0.02 mV with the buffer settled. Fix: the deck holds en_trim from the start, as the
+  macro's wake of 28 cycles does.

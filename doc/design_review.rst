@@ -30,9 +30,13 @@ says otherwise; the run named in the last column reproduces them.
      - blocker
      - Charge sharing on the replica node leaked its signal back to vbuf.
      - No switch node touches the replica node, for the same reason as R1.
-     - Not run as its own bench yet: the replica chain's rep - vbuf at the strobe against cycle
-       count is listed in ``signoff/pending``. The whole-macro run decides every bit with the
-       sign that the code sweep predicts except the ones R11 moves.
+     - ``signoff sim signoff/blocks.toml chain``: three bits of the search at the DC best code
+       and either side, rep - vbuf at the strobe after 16 pulses. The signal grows with the
+       count and gives 15.2, 10.6 and 18.0 mV per code at tt, ss_cold and ff_hot against
+       15 mV, so no charge leaks back to vbuf, but ss_cold misses the row. The decision at the
+       code above the best has the wrong sign at every corner, because the compensation cell
+       does not match the replica's switching charge there and that charge still drifts
+       through each bit after a code step (doc/failures.md).
    * - R3
      - blocker
      - Waking the replica kicked the shared bias lines.
@@ -129,3 +133,111 @@ says otherwise; the run named in the last column reproduces them.
        of one unit.
      - Every multiple device carries ``mult`` equal to ``m``.
      - ``untrimmed_mismatch`` and ``residual_mismatch`` rows.
+
+Replica decision under mismatch
+-------------------------------
+
+The mismatch-breakdown bench prints, for one mismatch draw, every error that moves the
+replica's decision and the shift that each gives the main pump's mismatch at the code where
+the decision flips. A share is given in % of 20 uA, and 0.5 % is one code. The switching charge
+is read in periodic steady state with the outputs held at 0.9 V, the width skew at the replica's
+switch gates, the precharge error 20 ns after release, and the comparator's offset in place by
+a search that dithers rep about its two thresholds. The table comes from
+``signoff sim -j 2 signoff/blocks.toml mismatch --samples 16`` on the first cut's schematic
+(seeds 1 to 16, typical corner).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 14
+
+   * - figure
+     - mean
+     - sigma
+     - worst
+     - draw
+   * - DC best code of the main pump
+     - 28.3
+     - 0.79
+     - 30
+     - 1
+   * - main pump DC mismatch at code 32 (%)
+     - 1.84
+     - 0.30
+     - 2.30
+     - 6
+   * - replica's charge a pulse beyond its DC mismatch (fC)
+     - -0.08
+     - 0.79
+     - -1.58
+     - 14
+   * - main pump's charge a pulse beyond its DC mismatch (fC)
+     - 0.51
+     - 1.28
+     - 3.24
+     - 15
+   * - replica's up against down width (ps)
+     - 0.68
+     - 2.33
+     - 4.80
+     - 5
+   * - rep - vbuf after release (mV)
+     - 0.01
+     - 0.13
+     - -0.21
+     - 15
+   * - comparator offset (mV)
+     - 0.17
+     - 0.87
+     - 2.03
+     - 5
+   * - comparator hysteresis (mV)
+     - 0.79
+     - 0.19
+     - 1.24
+     - 7
+   * - share: main against replica DC mismatch, like for like (%)
+     - 0.06
+     - 0.26
+     - 0.53
+     - 3
+   * - share: replica's compensation cell, less the half code (%)
+     - 1.72
+     - 0.02
+     - 1.76
+     - 15
+   * - share: replica's switching charge, less width skew (%)
+     - 0.22
+     - 1.87
+     - 3.77
+     - 14
+   * - share: width skew (%)
+     - -0.03
+     - 0.11
+     - -0.23
+     - 5
+   * - share: precharge release (%)
+     - 0.00
+     - 0.004
+     - 0.007
+     - 15
+   * - share: comparator offset (%)
+     - 0.01
+     - 0.03
+     - 0.07
+     - 5
+   * - replica's decision, the sum of the last five shares (%)
+     - 1.91
+     - 1.84
+     - 5.40
+     - 14
+
+The replica's own switching charge sets the spread. Its share has a sigma of 1.87 % (3.7
+codes), against 0.26 % for the main-to-replica DC mismatch, 0.11 % for width skew and 0.03 %
+for the comparator, and the decision's sigma of 1.84 % is twelve times the 0.15 % budget.
+Without mismatch the same pulse carries +0.66 fC, which the 3.5-unit compensation cell was sized
+to cancel, but over the draws its mean is -0.08 fC, so the cell leaves the decision 1.9 % high
+on average. The main pump's charge spreads the same way. This is changes review C2's mechanism,
+and the single-cascode pump with a dump follower removes it. The covering rows are in
+``signoff/blocks.toml`` (``decision_spread``, ``main_replica_mismatch``,
+``replica_charge_spread``, ``replica_charge``, ``replica_width_mismatch``, ``release_mismatch``
+and ``comparator_offset``), and the missed ones are in ``signoff/pending``.

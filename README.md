@@ -77,7 +77,7 @@ are rows of `signoff/blocks.toml`, and `doc/design_review.rst` gives their figur
 |---|---|
 | `ip/` | one block a file: pfd, cp_bias, cp_pump, cp_core, repnode, buffer, comparator, the logic's mixed-signal wrapper ctrl, and the top cptrim |
 | `rtl/` | the search logic and its one-vector wrapper for ngspice's d_cosim |
-| `benches/` | plain ngspice decks, one per bench, with their measurement scripts in `benches/measure/` |
+| `benches/` | plain ngspice decks, one per bench, with their measurement scripts in `benches/measure/` and shared instance lists in `benches/fixture/` |
 | `signoff/` | `cptrim.toml` (the specification's rows, with the locked limits), `blocks.toml` (the blocks' own budgets and review runs), `pending` |
 | `tests/` | the logic's Icarus testbenches, and known-answer cases for the measurement scripts |
 | `doc/` | the design review table and the design failures met so far |

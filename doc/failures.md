@@ -150,17 +150,19 @@ Fix: the bench runs at reltol 1e-4 with the time step held to 20 ps.
 
 The mismatch-breakdown bench (`benches/mismatch.sp`) shows that the first cut's spread of the
 replica's decision comes from the replica's own switching charge. Its charge beyond (Iup - Idn)
-x 2 ns moves by several tenths of a femtocoulomb from draw to draw, against a budget of 0.03 fC
-sigma, while width skew, precharge and comparator each stay near or below 0.05 % of nominal.
-The cause is the one that changes review C1 and C2 describe: two cascodes on one source node,
-whose node steps by their threshold difference and by the output-to-dump voltage at every
-change of path. The fix is the single-cascode pump with a dump follower in the plan. The figures
-are in doc/design_review.rst.
+x 2 ns has a sigma of 0.79 fC over 16 draws at typical, against a budget of 0.03 fC, and its
+mean moves from +0.66 fC without mismatch to -0.08 fC, so the compensation cell sized at the
+nominal draw no longer cancels it. Width skew (0.11 %), comparator offset (0.03 %) and
+precharge (0.004 %) are small beside it. The cause is the one that changes review C1 and C2
+describe: two cascodes on one source node, whose node steps by their threshold difference and
+by the output-to-dump voltage at every change of path. The fix is the single-cascode pump with a
+dump follower in the plan. The figures are in doc/design_review.rst.
 
 The replica chain bench (`benches/chain.sp`) also shows the replica's charge a pulse drifting
-through each 16-pulse window after a one-code step, by about a third in the window after the
-step at typical. The dump divider (about 60 kohm on 1 pF) settles with a 60 ns time constant,
-and the split-cascode charge follows the dump voltage. The same fix removes the divider.
+through each 16-pulse window after a one-code step. At typical the step of rep a pulse at the
+code above the best falls from 0.44 to 0.07 mV over the 16 pulses, and at ff_hot it changes
+sign. The dump divider (about 60 kohm on 1 pF) settles with a 60 ns time constant, and the
+split-cascode charge follows the dump voltage. The same fix removes the divider.
 
 ## Mismatch and chain benches
 
@@ -177,10 +179,12 @@ and the split-cascode charge follows the dump voltage. The same fix removes the 
   check.
 - `let decision = level > vmid` in a control block is an output redirection in ngspice. It
   wrote a file named vmid and left a stray value. Fix: the scripts compare with gt and eq.
-- The first offset search shrank its step to nothing, and one draw stalled on one side of the
-  comparator's hysteresis, so the comparator never toggled in the read window. Fix: the search
-  current keeps a floor of 3 % of its first step, and the script fails if the comparator does
-  not toggle or the dither spans more than 0.5 mV.
+- The first offset search shrank its step to nothing and stalled on one side of the
+  comparator's thresholds at typical. With a floor on the step, 2 of 16 draws then failed a
+  check that the dither span no more than 0.5 mV, because the comparator's rising and falling
+  thresholds differ by 0.5 to 1.2 mV under mismatch. Fix: the search keeps a floor of 6 % of its
+  first step, and the offset is the middle of the levels where cmp last rose and last fell, so
+  the hysteresis is read as well. The script fails if cmp does not toggle both ways.
 - The release error read 0.29 mV when the buffer had been enabled only 58 ns before the release,
   against 0.02 mV with the buffer settled. Fix: the deck holds en_trim from the start, as the
   macro's wake of 28 cycles does.

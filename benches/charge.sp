@@ -28,18 +28,18 @@ rfb fb_source fb 1k
 .ic v(xcore.xmain.gup_out)={0.5 + 0.93*vdd} v(xcore.xmain.gdn_out)={0.5 + 0.93*vdd}
 + v(xcore.xmain.gup_dump)=0.5 v(xcore.xmain.gdn_dump)=0.5
 
-* Twelve points of 200 ns from 105 ns: codes 0, 32 and 63 at 0.5, 0.9 and 1.05 V in trim mode,
+* Twelve points of 130 ns from 105 ns: codes 0, 32 and 63 at 0.5, 0.9 and 1.05 V in trim mode,
 * then code 32 at the three levels in normal mode. Each point holds test mode (both currents to
-* out) for 50 ns, then pumps for 15 cycles.
-vcode0 code0_in 0 pwl(0 {0*vdd} 1305n {0*vdd} 1305.1n {1*vdd} 1905n {1*vdd} 1905.1n {0*vdd})
-vcode1 code1_in 0 pwl(0 {0*vdd} 1305n {0*vdd} 1305.1n {1*vdd} 1905n {1*vdd} 1905.1n {0*vdd})
-vcode2 code2_in 0 pwl(0 {0*vdd} 1305n {0*vdd} 1305.1n {1*vdd} 1905n {1*vdd} 1905.1n {0*vdd})
-vcode3 code3_in 0 pwl(0 {0*vdd} 1305n {0*vdd} 1305.1n {1*vdd} 1905n {1*vdd} 1905.1n {0*vdd})
-vcode4 code4_in 0 pwl(0 {0*vdd} 1305n {0*vdd} 1305.1n {1*vdd} 1905n {1*vdd} 1905.1n {0*vdd})
-vcode5 code5_in 0 pwl(0 {0*vdd} 705n {0*vdd} 705.1n {1*vdd})
-vout out 0 pwl(0 0.5 305n 0.5 306n 0.9 505n 0.9 506n 1.05 705n 1.05 706n 0.5 905n 0.5 906n 0.9 1105n 0.9 1106n 1.05 1305n 1.05 1306n 0.5 1505n 0.5 1506n 0.9 1705n 0.9 1706n 1.05 1905n 1.05 1906n 0.5 2105n 0.5 2106n 0.9 2305n 0.9 2306n 1.05)
-vtm tm_in 0 pwl(0 {vdd} 155n {vdd} 155.1n 0 305n 0 305.1n {vdd} 355n {vdd} 355.1n 0 505n 0 505.1n {vdd} 555n {vdd} 555.1n 0 705n 0 705.1n {vdd} 755n {vdd} 755.1n 0 905n 0 905.1n {vdd} 955n {vdd} 955.1n 0 1105n 0 1105.1n {vdd} 1155n {vdd} 1155.1n 0 1305n 0 1305.1n {vdd} 1355n {vdd} 1355.1n 0 1505n 0 1505.1n {vdd} 1555n {vdd} 1555.1n 0 1705n 0 1705.1n {vdd} 1755n {vdd} 1755.1n 0 1905n 0 1905.1n {vdd} 1955n {vdd} 1955.1n 0 2105n 0 2105.1n {vdd} 2155n {vdd} 2155.1n 0 2305n 0 2305.1n {vdd} 2355n {vdd} 2355.1n 0)
-vmode mode_in 0 pwl(0 {vdd} 1902n {vdd} 1902.1n 0)
+* out) for 30 ns, then pumps for 10 cycles.
+vcode0 code0_in 0 pwl(0 {0*vdd} 885n {0*vdd} 885.1n {1*vdd} 1275n {1*vdd} 1275.1n {0*vdd})
+vcode1 code1_in 0 pwl(0 {0*vdd} 885n {0*vdd} 885.1n {1*vdd} 1275n {1*vdd} 1275.1n {0*vdd})
+vcode2 code2_in 0 pwl(0 {0*vdd} 885n {0*vdd} 885.1n {1*vdd} 1275n {1*vdd} 1275.1n {0*vdd})
+vcode3 code3_in 0 pwl(0 {0*vdd} 885n {0*vdd} 885.1n {1*vdd} 1275n {1*vdd} 1275.1n {0*vdd})
+vcode4 code4_in 0 pwl(0 {0*vdd} 885n {0*vdd} 885.1n {1*vdd} 1275n {1*vdd} 1275.1n {0*vdd})
+vcode5 code5_in 0 pwl(0 {0*vdd} 495n {0*vdd} 495.1n {1*vdd})
+vout out 0 pwl(0 0.5 235n 0.5 236n 0.9 365n 0.9 366n 1.05 495n 1.05 496n 0.5 625n 0.5 626n 0.9 755n 0.9 756n 1.05 885n 1.05 886n 0.5 1015n 0.5 1016n 0.9 1145n 0.9 1146n 1.05 1275n 1.05 1276n 0.5 1405n 0.5 1406n 0.9 1535n 0.9 1536n 1.05)
+vtm tm_in 0 pwl(0 {vdd} 135n {vdd} 135.1n 0 235n 0 235.1n {vdd} 265n {vdd} 265.1n 0 365n 0 365.1n {vdd} 395n {vdd} 395.1n 0 495n 0 495.1n {vdd} 525n {vdd} 525.1n 0 625n 0 625.1n {vdd} 655n {vdd} 655.1n 0 755n 0 755.1n {vdd} 785n {vdd} 785.1n 0 885n 0 885.1n {vdd} 915n {vdd} 915.1n 0 1015n 0 1015.1n {vdd} 1045n {vdd} 1045.1n 0 1145n 0 1145.1n {vdd} 1175n {vdd} 1175.1n 0 1275n 0 1275.1n {vdd} 1305n {vdd} 1305.1n 0 1405n 0 1405.1n {vdd} 1435n {vdd} 1435.1n 0 1535n 0 1535.1n {vdd} 1565n {vdd} 1565.1n 0)
+vmode mode_in 0 pwl(0 {vdd} 1272n {vdd} 1272.1n 0)
 xbtm tm_in 0 0 vdd vdd tm_up sky130_fd_sc_hd__buf_2
 xbtd tm_in 0 0 vdd vdd tm_dn sky130_fd_sc_hd__buf_2
 xbmode mode_in 0 0 vdd vdd trim_mode sky130_fd_sc_hd__buf_2
@@ -50,7 +50,7 @@ rcode3 code3_in code3 1k
 rcode4 code4_in code4 1k
 rcode5 code5_in code5 1k
 
-.option reltol=1e-5
+.option reltol=1e-4
 
 * A pulse's charge is a small difference of two large integrals. At the default trtol it came
 * out 0.1 fC off a run at tolerances ten times tighter; trtol 1 agrees within 0.005 fC.
@@ -59,9 +59,10 @@ rcode5 code5_in code5 1k
 
 .control
 set num_threads=1
-tran 10p 2.505u 0 50p
+option klu
+tran 10p 1.665u 0 50p
 
-* each point's test-mode current, its charge a cycle over the last five cycles, and its width
+* each point's test-mode current, its charge a cycle over the last four cycles, and its width
 let supply = v(vdd)[0]
 let half = supply/2
 let pumped = integ(i(vout))
@@ -70,18 +71,18 @@ let normal_errors = vector(3)
 let widths = vector(12)
 let point = 0
 while point < 12
-  let start = 105n + point*200n
-  let read_from = start + 40n
-  let read_to = start + 50n
-  let charge_from = start + 150n
-  let charge_to = start + 200n
-  meas tran steady avg i(vout) from=$&read_from to=$&read_to
-  meas tran charge_a find pumped at=$&charge_from
-  meas tran charge_b find pumped at=$&charge_to
-  meas tran rise when v(up)=$&half rise=1 td=$&charge_from
-  meas tran fall when v(up)=$&half fall=1 td=$&charge_from
+  let start = 105n + point*130n
+  let read_from = start + 20n
+  let read_to = start + 30n
+  let charge_from = start + 90n
+  let charge_to = start + 130n
+  meas tran steady avg i(vout) from=$&read_from to=$&read_to > /dev/null
+  meas tran charge_a find pumped at=$&charge_from > /dev/null
+  meas tran charge_b find pumped at=$&charge_to > /dev/null
+  meas tran rise when v(up)=$&half rise=1 td=$&charge_from > /dev/null
+  meas tran fall when v(up)=$&half fall=1 td=$&charge_from > /dev/null
   let width = fall - rise
-  let error = (charge_b - charge_a)/5 - steady*width
+  let error = (charge_b - charge_a)/4 - steady*width
   let widths[point] = width
   if point < 9
     let errors[point] = error

@@ -188,3 +188,55 @@ split-cascode charge follows the dump voltage. The same fix removes the divider.
 - The release error read 0.29 mV when the buffer had been enabled only 58 ns before the release,
   against 0.02 mV with the buffer settled. Fix: the deck holds en_trim from the start, as the
   macro's wake of 28 cycles does.
+
+## Pump rebuild
+
+The rebuilt pump has one cascode a source, NMOS steering switches at the cascode's drain with
+bootstrapped gates, and a dump held at the output by a follower. Figures are from scratch
+ngspice runs of the schematic at typical unless a corner is named.
+
+- A bootstrapped gate holds charge and nothing else, so an operating point leaves every steering
+  gate near ground and the pump carries no current in a DC analysis. The code sweep, compliance
+  and charge benches became settled transients. Started from the operating point, the pump's
+  first edge then kicked the bias lines, and the pin current took about 2 us to settle to
+  0.005 %. Fix: the benches start in test mode with `.ic` on the four steering gates at the
+  levels that their bootstraps hold (the on gates 0.93 vdd above the dump, the off gates at it),
+  which makes the operating point the running pump's. The current settles within 100 ns.
+- With a held output in that static state, trapezoidal integration rang by several microamps
+  from one time point to the next, although its average was right. Fix: Gear integration in the
+  static benches.
+- The first power-down parked the replica alone. Its sources went from Vds = 0 back to
+  saturation at the start of the trim and took 0.66 pC of channel charge from vbp and 0.37 pC
+  from vbn. Both lines moved by 18 to 40 mV, every current rose by about 15 %, and the lines took
+  about 1 us to recover, against a search whose first bit starts 30 cycles later. Fix: the main
+  pump parks at the same moment as the replica starts, so the same devices give back the same
+  charge. The first parked state took 100 ns to reach Vds = 0, because the sources' gate-to-drain
+  capacitance in triode is about 4 pF, and the imbalance in time still left 2 mV on vbp. Pull-up
+  and pull-down devices now take the parked pump's source and sink nodes to the rails within a
+  few nanoseconds, and both pumps' charges on vbp agree within 0.02 fC over 100 ns with ideal
+  lines.
+- A parked pump whose PFD lines were held low still turned on its down switch to out, because
+  the switch's source fell with the stopped sink while its gate sat at the dump. Fix: four clamps
+  hold every steering gate at ground while the pump is parked.
+- A one-stage follower of 100 uS left the dump 32 mV from out at code 0 or 63, where the dump
+  carries 3.2 uA, and each switch node then carries about 30 fF x 32 mV onto out a pulse. Fix: a
+  two-stage Miller follower; the dump tracks out within 0.25 mV at both codes.
+- The two-stage follower, started with the pump, pulled the dump to ground: its Miller capacitor
+  had been charged to vdd, its output sink came on at once and its output stage, 80 um of L 4
+  PMOS, took 500 ns to turn on. The replica then carried up to 90 fC a cycle wrong for 25 cycles.
+  Fix: the follower has its own enable and starts 6 cycles before the pump, with the dump tied to
+  out by a transmission gate until the pump starts; the Miller capacitor is emptied onto the dump
+  while the follower is off, and the output device is 10/0.5.
+- The compliance bench first read each current alone by parking the other pair with both of its
+  lines low. The parked down switch to out then turned on, as in the clamp case above, and the up
+  current read 0 to 4 uA. Fix: each current is read with the other steered to the dump, as tm_up
+  or tm_dn alone leaves it, and the follower's output sink is 25 uA so that it takes a whole
+  20 uA.
+
+## Benches of the rebuilt pump
+
+- `alter @vhold$bit[pwl]` in a foreach loop did nothing: ngspice read `$bit[pwl]` as an element
+  of a list named bit. The compliance bench held the wrong code for its best-code sweep. Fix:
+  `@vhold{$bit}[pwl]`.
+- A B-source clock in the linearity deck used the control section's `supply` parameter, which the
+  netlist does not know. Fix: `{vdd}`.

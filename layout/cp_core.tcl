@@ -739,6 +739,24 @@ proc draw_unit_array {y0} {
     }
     set ::sides {0}
 
+    # m1 shields tied to vdd between the unit columns, so that the bus tracks above couple to
+    # vdd rather than to the vbp gate sheet below: a bit's bus moves when the bit is steered
+    for {set r 0} {$r < $rows} {incr r} {
+        set y [lindex $centres $r]
+        set source [vdd_end $r $y]
+        set drain [expr {2 * $y - $source}]
+        set up [expr {$drain > $source ? 1 : -1}]
+        set far [grid [expr {$drain - $up * 0.4}]]
+        for {set k 0} {$k < $columns - 1} {incr k} {
+            set x [grid [expr {([lindex $xs $k] + [lindex $xs $k+1]) / 2.0}]]
+            set beside 0
+            foreach j [list $k [expr {$k + 1}]] {
+                if {[lindex [dict get $roles $r,$j] 0] eq "xph2"} {set beside 1}
+            }
+            if {!$beside} {vwire m1 $x $source $far 0.26}
+        }
+    }
+
     # bus tracks over the gates, and a stub from each unit to its own group's track
     for {set r 0} {$r < $rows} {incr r} {
         set y [lindex $centres $r]
@@ -977,11 +995,19 @@ proc draw_row {row base} {
 
 # ---------------------------------------------------------------- channel routing
 
-# Tracks by the left-edge rule: returns net -> track index, and the number of tracks
-proc assign_tracks {spans} {
+# Tracks by the left-edge rule, after the nets of first, which take a track each in that
+# order: returns net -> track index, and the number of tracks
+proc assign_tracks {spans {first {}}} {
     set order [lsort -real -index 1 $spans]
     set ends {}
     set tracks {}
+    foreach net $first {
+        set i [lsearch -exact -index 0 $order $net]
+        if {$i < 0} continue
+        dict set tracks $net [llength $ends]
+        lappend ends 1e9
+        set order [lreplace $order $i $i]
+    }
     foreach span $order {
         lassign $span net a b
         set t 0
@@ -994,6 +1020,7 @@ proc assign_tracks {spans} {
 
 # x of a net's m4 vertical(s) as seen from a block: side blocks see the main side only
 proc global_xs {net full_width} {
+    set net [regsub {~.*} $net ""]
     set main [regsub {_r$} $net _m]
     if {[info exists ::fixed($main)]} {
         set x $::fixed($main)
@@ -1041,11 +1068,13 @@ proc draw_channel {pins spans tracks y0 dy full_width} {
         hwire m3 $a $b $y 0.34
         foreach x [global_xs $net $full_width] {
             via3 $x $y h v
-            set main [regsub {_r$} $net _m]
+            set main [regsub {_r$} [regsub {~.*} $net ""] _m]
             global_point $main [expr {-abs($x)}] $y
         }
         set common [expr {[lsearch -exact $::shared $net] >= 0}]
-        if {[lsearch -exact $::ports $net] < 0 || [info exists ::labelled($net)] || $common != $full_width} {
+        if {[string match *~* $net]} {
+            # a shield track carries no label of its own
+        } elseif {[lsearch -exact $::ports $net] < 0 || [info exists ::labelled($net)] || $common != $full_width} {
             set saved $::ports
             set ::ports {}
             label_net $net m3 [grid [expr {($a + $b) / 2.0}]] $y
@@ -1090,6 +1119,12 @@ for {set i 0} {$i < $sink_fingers / 8} {incr i} {
     lappend blocks [dict create full 1 row $row]
 }
 set cross [expr {[llength $blocks] - 1}]
+
+# The cross channel carries the bias lines between supply tracks, away from the code lines:
+# 10 fF from a code line onto vbn moved a code step by 0.5 % for 100 ns.
+set bias_lines {vbn vbnc vbpc vbp}
+set shields {vss~1 vss~2 vdd~1 vdd~2}
+set cross_order {vss vbn vss~1 vbnc vss~2 vbpc vdd vbp vdd~1 sn_m sn_r vdd~2}
 
 # pump rows, main side
 foreach {kind entries} $rows {
@@ -1160,7 +1195,11 @@ dict for {net list} $users {
     }
     lappend wanted [list $net $low $high $centre]
 }
+set ordered {}
 foreach want [lsort -real -index 3 $wanted] {
+    if {[lindex $want 0] in $bias_lines} {set ordered [linsert $ordered 0 $want]} else {lappend ordered $want}
+}
+foreach want $ordered {
     lassign $want net low high centre
     set choice ""
     foreach x [lsort -command [list apply {{c a b} {
@@ -1184,6 +1223,11 @@ foreach want [lsort -real -index 3 $wanted] {
     if {$choice eq ""} {error "no room for the vertical of $net"}
     set global_x($net) $choice
     lappend taken [list $choice $low $high]
+    if {$net in $bias_lines} {
+        foreach step {-1 1} {
+            lappend taken [list [grid [expr {$choice + $step * $global_pitch}]] $low $high]
+        }
+    }
 }
 
 # ---------------------------------------------------------------- blocks, bottom to top
@@ -1207,14 +1251,17 @@ foreach block $blocks {
     if {$kind eq "s" && $y < $array_top + 1.0} {set y [grid [expr {$array_top + 1.0}]]}
 
     set extra {}
+    set first {}
     if {$index == $cross} {
         foreach net $shared {
             if {[dict exists $side_users $net] || [info exists fixed($net)]} {lappend extra $net}
         }
+        lappend extra {*}$shields
+        set first $cross_order
     }
     set pins [dict get $row pins]
     set spans [channel_spans $pins $full_width $extra]
-    lassign [assign_tracks $spans] tracks count
+    lassign [assign_tracks $spans $first] tracks count
     set height [expr {$count * $track_pitch}]
 
     if {$kind eq "c"} {

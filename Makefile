@@ -3,9 +3,12 @@
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl sim signoff test test-rtl test-measure clean
+.PHONY: all rtl sim layout extracted signoff test test-rtl test-measure test-merge clean
 
 all: rtl
+
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 rtl: build/rtl/cptrim_ctrl.vvp
 
@@ -16,7 +19,22 @@ build/rtl/cptrim_ctrl.vvp: rtl/cptrim_ctrl_cosim.sv rtl/cptrim_ctrl.sv
 sim: rtl
 	tclsh scripts/sim.tcl $(CORNER)
 
-signoff: rtl
+# drawn core, from the Magic script; Magic leaves no exit status, so the GDS is checked
+layout: build/layout/cp_core.gds
+
+build/layout/cp_core.gds: layout/cp_core.tcl
+	rm -rf build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/cp_core.tcl < /dev/null
+	test -f $@
+
+# the core's own extraction for simulation: Magic's fingers merged into multiple devices
+extracted: build/extracted/cp_core_merged.spice
+
+build/extracted/cp_core_merged.spice: build/layout/cp_core.gds scripts/merge_extracted.tcl ip/cp_core.sp ip/cp_pump.sp
+	signoff extract signoff/cp_core.toml cp_core -D merged=
+	tclsh scripts/merge_extracted.tcl build/extracted/cp_core.spice $@
+
+signoff: rtl layout extracted
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
@@ -28,7 +46,10 @@ test-rtl:
 test-measure:
 	tclsh tests/measure/run.tcl
 
-test: rtl signoff test-rtl test-measure
+test-merge:
+	tclsh tests/merge/run.tcl
+
+test: rtl signoff test-rtl test-measure test-merge
 	@echo "open items (signoff/pending):"
 	@grep -v '^\s*#' signoff/pending | grep -v '^\s*$$'
 

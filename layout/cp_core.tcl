@@ -101,19 +101,21 @@ set folds {xcu 4 xcd 4}
 # Long switch arrays drawn as this many devices in a row
 set splits {xsfix 4}
 
-# Periphery rows of one pump, bottom to top; the replica's rows are their mirror image
+# Periphery rows of one pump, bottom to top; the replica's rows are their mirror image.
+# A kind marked ^ sits over the row before it and reaches down into that row's channel, so the
+# up cascode, its switches and their bootstraps share one channel; the down path has a row.
 set rows {
-    n {xsuo xduo xsud xdud xsdo xddo xsdd xddd xcd xnksn xdtn xoffen}
-    p {xcu xcoff xpksp xpkbo xdtp xiep xifp xib0p xib1p xib2p xib3p xib4p xib5p xihp}
-    n {xrbuo xrbud xrbdo xrbdd xkuo xkud xkdo xkdd xien xifn xib0n xib1n xib2n xib3n xib4n xib5n xihn}
-    n {xfbs xfbd xfbg xft xfia xfib xfs xfmn xfzn}
+    p  {xcu xcoff xpksp xpkbo xdtp xiep xifp xib0p xib1p xib2p xib3p xib4p xib5p xihp}
+    n^ {xsuo xduo xsud xdud xcbuo xcbud xrbuo xrbud xkuo xkud}
+    n  {xcd xsdo xddo xsdd xddd xcbdo xcbdd xrbdo xrbdd xkdo xkdd}
+    n  {xnksn xdtn xoffen xien xifn xib0n xib1n xib2n xib3n xib4n xib5n xihn}
+    n  {xfbs xfbd xfbg xft xfia xfib xfs xfmn xfzn}
     p {xfla xflb xfo xfoff xfmp xfzp}
     r {xfrz}
     s {xsfix.0 xsfix.1}
     s {xsfix.2 xsfix.3}
     s {xsb5p xsb5o xsb4p}
     s {xsb4o xsb3p xsb3o xsb2p xsb2o xsb1p xsb1o xsb0p xsb0o xshp xsho}
-    c {xcbuo xcbud xcbdo xcbdd}
     c {xcdump xfcc}
 }
 
@@ -806,7 +808,7 @@ proc draw_unit_array {y0} {
 # ---------------------------------------------------------------- rows of devices
 
 # Lay one row out from x, left to right: returns its items, pins and height above the base
-proc layout_row {kind entries x} {
+proc layout_row {kind entries x {down 0}} {
     set items {}
     set pins {}
     set top 0.5
@@ -894,13 +896,18 @@ proc layout_row {kind entries x} {
                 lassign [dict get $info top_plate] tx1 ty1 tx2 ty2
                 lassign [dict get $info bottom_plate] bx1 by1 bx2 by2
                 lassign [dict get $device nets] upper lower
-                lappend pins [list [full $upper] [grid [expr {$origin_x + ($tx1 + $tx2) / 2.0}]] \
-                    [grid [expr {$origin_y + $ty1}]] m4]
-                lappend pins [list [full $lower] [grid [expr {$origin_x + ($bx1 + $bx2) / 2.0}]] \
-                    [grid [expr {$origin_y + $by1 - 0.08}]] m4]
+                if {$kind eq "c" || $down} {
+                    set plate_y [expr {$origin_y + $ty1}]
+                    set strip_y [expr {$origin_y + $by1 - 0.08}]
+                } else {
+                    set plate_y [expr {$origin_y + $ty2}]
+                    set strip_y [expr {$origin_y + $by2 + 0.08}]
+                }
+                lappend pins [list [full $upper] [grid [expr {$origin_x + ($tx1 + $tx2) / 2.0}]] [grid $plate_y] m4]
+                lappend pins [list [full $lower] [grid [expr {$origin_x + ($bx1 + $bx2) / 2.0}]] [grid $strip_y] m4]
                 lappend items [dict create kind cap cell $cell x $origin_x y $origin_y \
                     left [grid [expr {$origin_x + $ox1}]] right [grid [expr {$origin_x + $ox2}]]]
-                set top [expr {max($top, $origin_y + $oy2)}]
+                set top [expr {max($top, $origin_y + $oy2 + ($kind eq "c" || $down ? 0.0 : 1.0))}]
                 set cursor [expr {$origin_x + $ox2 + 1.0}]
             }
         }
@@ -996,26 +1003,58 @@ proc draw_row {row base} {
 # ---------------------------------------------------------------- channel routing
 
 # Tracks by the left-edge rule, after the nets of first, which take a track each in that
-# order: returns net -> track index, and the number of tracks
-proc assign_tracks {spans {first {}}} {
+# order. A pair {low high} in below puts net low on a lower track than net high, where a stub
+# from the row under the channel meets one from the row over it.
+# Returns net -> track index, and the number of tracks.
+proc assign_tracks {spans {first {}} {below {}}} {
     set order [lsort -real -index 1 $spans]
-    set ends {}
     set tracks {}
+    set count 0
     foreach net $first {
         set i [lsearch -exact -index 0 $order $net]
         if {$i < 0} continue
-        dict set tracks $net [llength $ends]
-        lappend ends 1e9
+        dict set tracks $net $count
+        incr count
         set order [lreplace $order $i $i]
     }
-    foreach span $order {
-        lassign $span net a b
-        set t 0
-        while {$t < [llength $ends] && [lindex $ends $t] + 0.35 > $a} {incr t}
-        if {$t == [llength $ends]} {lappend ends $b} else {lset ends $t $b}
-        dict set tracks $net $t
+    while {[llength $order]} {
+        set end -1e9
+        set rest {}
+        foreach span $order {
+            lassign $span net a b
+            set ready 1
+            foreach pair $below {
+                lassign $pair low high
+                if {$high eq $net && ![dict exists $tracks $low]} {set ready 0; break}
+                if {$high eq $net && [dict get $tracks $low] >= $count} {set ready 0; break}
+            }
+            if {$ready && $a >= $end + 0.35} {
+                dict set tracks $net $count
+                set end $b
+            } else {
+                lappend rest $span
+            }
+        }
+        if {[llength $rest] == [llength $order]} {error "stubs cross in a channel: [lmap span $rest {lindex $span 0}]"}
+        set order $rest
+        incr count
     }
-    return [list $tracks [llength $ends]]
+    return [list $tracks $count]
+}
+
+# Stubs that would meet: a pin under the channel and one over it, on different nets, too close
+proc stub_constraints {lower_pins upper_pins} {
+    set below {}
+    foreach low $lower_pins {
+        lassign $low net x - kind
+        if {$kind ne "m2"} continue
+        foreach high $upper_pins {
+            lassign $high other ox - okind
+            if {$okind ne "m2" || $other eq $net} continue
+            if {abs($ox - $x) < 0.45} {lappend below [list $net $other]}
+        }
+    }
+    return [lsort -unique $below]
 }
 
 # x of a net's m4 vertical(s) as seen from a block: side blocks see the main side only
@@ -1048,7 +1087,7 @@ proc channel_spans {pins full_width extra} {
         set all [concat $list [global_xs $net $full_width]]
         if {[llength $all] == 0} {error "net $net has nothing to join in its channel"}
         set a [expr {[tcl::mathfunc::min {*}$all] - 0.21}]
-        set b [expr {[tcl::mathfunc::max {*}$all] + 0.21}]
+        set b [expr {[tcl::mathfunc::max {*}$all] + 0.71}]
         if {$b - $a < 1.2} {
             set mid [expr {($a + $b) / 2.0}]
             set a [expr {$mid - 0.6}]
@@ -1057,6 +1096,26 @@ proc channel_spans {pins full_width extra} {
         lappend spans [list $net [grid $a] [grid $b]]
     }
     return $spans
+}
+
+# A spot for a net's label on its track, midway along the longest stretch free of vias
+proc label_spot {pins net full_width a b} {
+    set xs [list [expr {$a + 0.21}] [expr {$b - 0.71}]]
+    foreach pin $pins {
+        if {[lindex $pin 0] eq $net} {lappend xs [lindex $pin 1]}
+    }
+    lappend xs {*}[global_xs $net $full_width]
+    set xs [lsort -real $xs]
+    set best [expr {($a + $b) / 2.0}]
+    set widest 0.0
+    foreach left [lrange $xs 0 end-1] right [lrange $xs 1 end] {
+        if {$right - $left > $widest} {
+            set widest [expr {$right - $left}]
+            set best [expr {($left + $right) / 2.0}]
+        }
+    }
+    if {$widest < 0.9} {set best [expr {$b - 0.25}]}
+    return [grid $best]
 }
 
 # Draw a channel whose first track lies at y0, stepping by dy
@@ -1077,10 +1136,10 @@ proc draw_channel {pins spans tracks y0 dy full_width} {
         } elseif {[lsearch -exact $::ports $net] < 0 || [info exists ::labelled($net)] || $common != $full_width} {
             set saved $::ports
             set ::ports {}
-            label_net $net m3 [grid [expr {($a + $b) / 2.0}]] $y
+            label_net $net m3 [label_spot $pins $net $full_width $a $b] $y
             set ::ports $saved
         } else {
-            label_net $net m3 [grid [expr {($a + $b) / 2.0}]] $y
+            label_net $net m3 [label_spot $pins $net $full_width $a $b] $y
         }
     }
     foreach pin $pins {
@@ -1091,7 +1150,8 @@ proc draw_channel {pins spans tracks y0 dy full_width} {
             vwire m2 $x $y $ty 0.28
             via2 $x $ty v h
         } else {
-            vwire m4 $x [grid [expr {$y + 0.2}]] $ty 0.34
+            set into [expr {$ty < $y ? 0.2 : -0.2}]
+            vwire m4 $x [grid [expr {$y + $into}]] $ty 0.34
             via3 $x $ty h v
         }
     }
@@ -1116,7 +1176,7 @@ for {set i 0} {$i < $sink_fingers / 8} {incr i} {
     set device [dict create name sink$i kind mos cell $sink_cell nets $nets gate vbn dummies 1]
     set row [layout_row n [list $device] 0.0]
     set row [layout_row n [list $device] [grid [expr {-[dict get $row right] / 2.0}]]]
-    lappend blocks [dict create full 1 row $row]
+    lappend blocks [dict create full 1 lower $row upper ""]
 }
 set cross [expr {[llength $blocks] - 1}]
 
@@ -1128,12 +1188,37 @@ set cross_order {vss vbn vss~1 vbnc vss~2 vbpc vdd vbp vdd~1 sn_m sn_r vdd~2}
 
 # pump rows, main side
 foreach {kind entries} $rows {
-    set row [layout_row $kind $entries $column_left]
+    set down [string match *^ $kind]
+    set kind [string trimright $kind ^]
+    set row [layout_row $kind $entries $column_left $down]
     set limit [expr {$kind eq "c" ? -1.0 : $column_right}]
     if {[dict get $row right] > $limit} {
         error "row $entries reaches x = [dict get $row right], past $limit"
     }
-    lappend blocks [dict create full 0 row $row]
+    if {$down} {
+        set last [lindex $blocks end]
+        dict set last upper $row
+        lset blocks end $last
+    } elseif {$kind eq "c"} {
+        lappend blocks [dict create full 0 lower "" upper $row]
+    } else {
+        lappend blocks [dict create full 0 lower $row upper ""]
+    }
+}
+
+# Rows of a block, each with the side of the channel that it lies on
+proc block_rows {block} {
+    set rows {}
+    foreach key {lower upper} {
+        if {[dict get $block $key] ne ""} {lappend rows $key [dict get $block $key]}
+    }
+    return $rows
+}
+
+proc block_pins {block} {
+    set pins {}
+    foreach {key row} [block_rows $block] {lappend pins {*}[dict get $row pins]}
+    return $pins
 }
 
 # ---------------------------------------------------------------- vertical lines
@@ -1142,7 +1227,7 @@ foreach {kind entries} $rows {
 set users [dict create]
 set index 0
 foreach block $blocks {
-    foreach pin [dict get $block row pins] {
+    foreach pin [block_pins $block] {
         set main [regsub {_r$} [lindex $pin 0] _m]
         dict lappend users $main $index
         if {![dict get $block full]} {dict lappend preferred $main [lindex $pin 1]}
@@ -1161,18 +1246,21 @@ foreach net $shared {
 
 # m4 verticals keep clear of the cap stubs in a channel where they end, and of the caps they pass
 set stubs [dict create]
-set plates [dict create]
+set plates [dict create lower {} upper {}]
 set index 0
 foreach block $blocks {
-    foreach pin [dict get $block row pins] {
+    foreach pin [block_pins $block] {
         if {[lindex $pin 3] eq "m4"} {
             set x [lindex $pin 1]
             dict lappend stubs $index [list [expr {$x - 0.75}] [expr {$x + 0.75}]]
         }
     }
-    foreach item [dict get $block row items] {
-        if {[dict get $item kind] eq "cap"} {
-            dict lappend plates $index [list [expr {[dict get $item left] - 0.8}] [expr {[dict get $item right] + 0.8}]]
+    foreach {key row} [block_rows $block] {
+        foreach item [dict get $row items] {
+            if {[dict get $item kind] eq "cap"} {
+                dict set plates $key $index [concat [expr {[dict exists $plates $key $index] ? [dict get $plates $key $index] : {}}] \
+                    [list [list [expr {[dict get $item left] - 0.8}] [expr {[dict get $item right] + 0.8}]]]]
+            }
         }
     }
     incr index
@@ -1212,7 +1300,8 @@ foreach want $ordered {
         for {set i $low} {$free && $i <= $high} {incr i} {
             set ranges {}
             if {[dict exists $stubs $i]} {lappend ranges {*}[dict get $stubs $i]}
-            if {$i < $high && [dict exists $plates $i]} {lappend ranges {*}[dict get $plates $i]}
+            if {$i > $low && [dict exists $plates lower $i]} {lappend ranges {*}[dict get $plates lower $i]}
+            if {$i < $high && [dict exists $plates upper $i]} {lappend ranges {*}[dict get $plates upper $i]}
             foreach range $ranges {
                 lassign $range a b
                 if {$x > $a && $x < $b} {set free 0; break}
@@ -1237,9 +1326,11 @@ set index 0
 set ring_bottom -1.0
 foreach block $blocks {
     set full_width [dict get $block full]
-    set row [dict get $block row]
+    set lower [dict get $block lower]
+    set upper [dict get $block upper]
     set sides [expr {$full_width ? {0} : {0 1}}]
-    set kind [dict get $row kind]
+    set kinds {}
+    foreach {key row} [block_rows $block] {lappend kinds [dict get $row kind]}
 
     # the unit array sits beside the first pump rows; the switch rows go above it
     if {$index == $cross + 1} {
@@ -1248,7 +1339,7 @@ foreach block $blocks {
         draw_unit_array [grid [expr {$y + 1.5}]]
         set sides {0 1}
     }
-    if {$kind eq "s" && $y < $array_top + 1.0} {set y [grid [expr {$array_top + 1.0}]]}
+    if {"s" in $kinds && $y < $array_top + 1.0} {set y [grid [expr {$array_top + 1.0}]]}
 
     set extra {}
     set first {}
@@ -1259,25 +1350,37 @@ foreach block $blocks {
         lappend extra {*}$shields
         set first $cross_order
     }
-    set pins [dict get $row pins]
-    set spans [channel_spans $pins $full_width $extra]
-    lassign [assign_tracks $spans $first] tracks count
+    set spans [channel_spans [block_pins $block] $full_width $extra]
+    set below {}
+    if {$lower ne "" && $upper ne ""} {
+        set below [stub_constraints [dict get $lower pins] [dict get $upper pins]]
+    }
+    lassign [assign_tracks $spans $first $below] tracks count
     set height [expr {$count * $track_pitch}]
 
-    if {$kind eq "c"} {
-        set first [grid [expr {$y + $track_pitch / 2.0}]]
-        set base [grid [expr {$y + $height + 1.6}]]
-        set y [grid [expr {$base + [dict get $row top] + 1.5}]]
+    # lower row, channel, upper row; caps keep 1.34 um from unrelated m3
+    if {$lower ne ""} {
+        set base(lower) [grid [expr {$y - [dict get $lower bottom] + 0.6}]]
+        set start [expr {$base(lower) + [dict get $lower top] + 0.5}]
     } else {
-        set base [grid [expr {$y - [dict get $row bottom] + 0.6}]]
-        set first [grid [expr {$base + [dict get $row top] + 0.5 + $track_pitch / 2.0}]]
-        set y [grid [expr {$first + $height + 0.4}]]
+        set start [expr {$y + 0.5}]
     }
-    draw_row $row $base
+    set first [grid [expr {$start + $track_pitch / 2.0}]]
+    set end [expr {$start + $height}]
+    if {$upper ne ""} {
+        set capped [expr {[lsearch -exact -index 3 [dict get $upper pins] m4] >= 0}]
+        set base(upper) [grid [expr {$end + ($capped ? 1.6 : 0.6) - [dict get $upper bottom]}]]
+        set y [grid [expr {$base(upper) + [dict get $upper top] + ($capped ? 1.5 : 0.5)}]]
+    } else {
+        set y [grid [expr {$end + 0.4}]]
+    }
     set placed {}
-    foreach pin $pins {
-        lassign $pin net x dy kind
-        lappend placed [list $net $x [grid [expr {$base + $dy}]] $kind]
+    foreach {key row} [block_rows $block] {
+        draw_row $row $base($key)
+        foreach pin [dict get $row pins] {
+            lassign $pin net x dy kind
+            lappend placed [list $net $x [grid [expr {$base($key) + $dy}]] $kind]
+        }
     }
     draw_channel $placed $spans $tracks $first $track_pitch $full_width
     incr index
@@ -1328,7 +1431,7 @@ foreach port $ports {
 }
 select top cell
 puts "cp_core: [lmap v [box values] {expr {$v / 200.0}}] um"
-writeall force
+writeall force {*}[lsearch -all -inline [cellname list allcells] cp_core*]
 gds write cp_core
 puts "cp_core written to [pwd]"
 quit -noprompt

@@ -802,7 +802,6 @@ proc draw_unit_array {y0} {
         }
     }
     set ::array_top [expr {$top + 0.8}]
-    set ::unit_layout [dict create rows $rows columns $columns xs $xs centres $centres roles $roles]
 }
 
 # ---------------------------------------------------------------- rows of devices

@@ -52,7 +52,9 @@ line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every miss is on the
 | outputs unknown after reset (Icarus) | 0 | 0 | | | reset |
 | flow violations, setup and hold slack | 0, >= 0, >= 0 | not run | | | |
 
-Every figure above is from the schematic, since no block is drawn yet. All come from one
+Every figure above is from the schematic. The pump core is drawn (`doc/cp_core_layout.md`) and
+has its own configuration, `signoff/cp_core.toml`, but `signoff/cptrim.toml` does not simulate its
+layout yet. All the figures above come from one
 `make test` on a clean clone of the commit "Macro bench reads the residual at the pump pin, not
 through the loop filter" (2026-12-21), whose `signoff run signoff/cptrim.toml` ran the bench
 named in the last column at each corner; `signoff sim signoff/cptrim.toml BENCH --corner CORNER`
@@ -65,10 +67,14 @@ are rows of `signoff/blocks.toml`, and `doc/design_review.rst` gives their figur
 | command | what it does |
 |---|---|
 | `make sim CORNER=tt` | runs the whole macro at tt, ss or ff in ngspice from reset through trim to locked pumping, and prints the trim sequence and the code as it runs |
-| `make test` | builds the logic from source, runs `signoff run` on each configuration in `signoff/`, then the project's own tests, and prints `signoff/pending` |
+| `make layout` | draws the pump core with Magic from `layout/cp_core.tcl` into `build/layout/cp_core.gds` |
+| `make extracted` | extracts the core with `signoff extract` and merges its parallel fingers into `build/extracted/cp_core_merged.spice`, the netlist that the core's configuration simulates |
+| `make test-merge` | runs the finger merge against known answers and inputs that must fail |
+| `make test` | builds the logic and the core from source, runs `signoff run` on each configuration in `signoff/`, then the project's own tests, and prints `signoff/pending` |
 
-`make test` needs ngspice 45 with its Icarus co-simulation library, Icarus Verilog, tclsh,
-`signoff` and the sky130A PDK under `$PDK_ROOT`. `.ci/run` checks for them and calls
+`make test` needs ngspice 45 with its Icarus co-simulation library, Icarus Verilog, tclsh, Magic,
+`signoff` and the sky130A PDK under `$PDK_ROOT`. `scripts/layout_png.py`, which draws
+`doc/cp_core_layout.png`, needs a Python with the klayout module (`$PYTHON_EXE`). `.ci/run` checks for them and calls
 `make test`.
 
 ## Layout of the repository
@@ -76,8 +82,10 @@ are rows of `signoff/blocks.toml`, and `doc/design_review.rst` gives their figur
 | folder | contents |
 |---|---|
 | `ip/` | one block a file: pfd, cp_bias, cp_pump, cp_core, repnode, buffer, comparator, the logic's mixed-signal wrapper ctrl, and the top cptrim |
+| `layout/` | the Magic script that draws the pump core |
 | `rtl/` | the search logic and its one-vector wrapper for ngspice's d_cosim |
 | `benches/` | plain ngspice decks, one per bench, with their measurement scripts in `benches/measure/` and shared instance lists in `benches/fixture/` |
-| `signoff/` | `cptrim.toml` (the specification's rows, with the locked limits), `blocks.toml` (the blocks' own budgets and review runs), `pending` |
-| `tests/` | the logic's Icarus testbenches, and known-answer cases for the measurement scripts |
-| `doc/` | the design review table and the design failures met so far |
+| `scripts/` | the macro run, the finger merge of the extracted core, and the layout picture |
+| `signoff/` | `cptrim.toml` (the specification's rows, with the locked limits), `blocks.toml` (the blocks' own budgets and review runs), `cp_core.toml` (the drawn core), `pending` |
+| `tests/` | the logic's Icarus testbenches, known-answer cases for the measurement scripts and the finger merge, and the planted faults |
+| `doc/` | the design review table, the design failures met so far, and the core's layout |

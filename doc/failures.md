@@ -188,3 +188,38 @@ split-cascode charge follows the dump voltage. The same fix removes the divider.
 - The release error read 0.29 mV when the buffer had been enabled only 58 ns before the release,
   against 0.02 mV with the buffer settled. Fix: the deck holds en_trim from the start, as the
   macro's wake of 28 cycles does.
+
+## Drawn core
+
+- The unit array's end dummies shared the vbp gate sheet, and the sink rows' end fingers the vbn
+  strap. LVS kept them as extra devices, because signoff drops a dummy only when all its
+  terminals share one net. Fix: the unit dummies stand beyond the vbp contacts on their own poly
+  tied to vdd, the sink's end fingers have their gates on vss, and the replica's bit 0 takes the
+  slot that a half turn gives the main's, so that no dummy is left inside the array.
+- Two rows of MIM capacitors stacked at the top of a column let the m4 verticals of the upper
+  row's nets run through the lower row's plates, a short that Magic reported only as met4.5a.
+  Fix: a vertical may not pass a row of caps, and keeps 0.75 um from the cap stubs of the
+  channel where it ends.
+- Two rows that share a channel put an m2 stub from below and one from above on the same x,
+  and where the lower pin's track lay above the upper pin's the stubs overlapped: code1 to
+  code5, the outputs and the bootstrap nets came out as one net. Fix: the track assignment
+  places the lower pin's net under the upper pin's wherever their stubs meet.
+- The code lines ran beside the bias lines across the channel under the unit array (9 fF from
+  code5 onto vbn, 16 fF from code4 onto vbnc). Each code step kicked the 13 pF sink gate line,
+  and the code steps at 16, 32 and 48 read 0.14, -0.01 and 0.05 %. Fix: that channel carries the
+  bias lines between supply tracks, and the m4 verticals of the bias lines keep the slots beside
+  them empty; what is left is under 1.2 fF.
+- A code step on the drawn core settles over several hundred ns, against 30 ns on the schematic,
+  so 30 ns a code gave steps of 0.15 to 0.85 % at typical. The bit nodes carry 30 to 180 fF of
+  wiring, and each one moves by the 0.1 V between sp and boff when its bit is steered; the
+  charge goes through the cascodes, whose bias lines then recover slowly. With every wiring
+  capacitor removed the extracted devices give 0.499 to 0.501 %. m1 shields between the unit
+  columns cut the coupling of the bit tracks onto vbp by a third (12 to 8 fF for bit 5), which
+  did not change the settling. The core's bench holds each code 1 us (smallest step 0.489 % at
+  typical). Open: the trim search changes the code and then counts 16 pulses, so the search
+  timing must be checked on the merged netlist, and whether boff can sit nearer sp.
+- With `extracted` set, `signoff extract` writes the project's own netlist to
+  `build/extracted/cp_core.spice`, so the merge read its own earlier output. Fix: `make
+  extracted` runs the extraction with `-D merged=`, which leaves the key empty.
+- Magic exits with status 0 when its script stops on an error. Fix: `make layout` removes the
+  old output first and checks that the GDS was written.

@@ -1,0 +1,119 @@
+# cp_core layout
+
+The drawn core holds both pumps of `ip/cp_core.sp`, the main pump (`xmain`) and its replica
+(`xrep`), in one Magic cell. `layout/cp_core.tcl` draws it: every device comes from the kit's
+own generators (`sky130::*_defaults`, `*_convert` and `*_draw` in `sky130A.tcl`), and the
+script places and routes them. You build it with `make layout`, which writes
+`build/layout/cp_core.gds` and the `.mag` cells beside it. Nothing of the layout is committed
+but the script and `doc/cp_core_layout.png`, which `scripts/layout_png.py` draws from the GDS.
+
+![cp_core](cp_core_layout.png)
+
+## Placement
+
+The core is symmetric about its vertical centre line. The matched arrays sit in the middle,
+shared by both pumps, and each pump's other devices stand in a column on its own side: the main
+pump on the left and the replica on the right, as mirror images.
+
+**Up source.** The 466 unit fingers (0.5/10 PMOS) form one array of 6 rows by 78 columns, turned
+so that the gate length runs up the row. The gates of a row join into one poly sheet, contacted
+to vbp at both row ends. Main and replica alternate ABBA along a row and BAAB in the next, and
+mirrored rows face each other at their sources (which share a vdd strap over an n-tap strip)
+and at their drains. The pattern is the same under a half turn about the array's centre, and
+every group of units fills pairs of slots that a half turn exchanges, so each group of each
+pump (the 168 fixed units and the bits of 4 to 32 units) has its centroid at the centre. Bit 1
+and the two half-cell units lie in pairs beside the centre. The main's single bit-0 unit lies
+next to the centre and the replica's in the slot that a half turn gives it, so the two bit-0
+units share the centre between them. The two slots left over, both in the replica's pattern,
+are at two row ends and hold poly only. Each row end carries two dummy fingers on their own
+poly tied to vdd, and an n-tap ring closes the array.
+
+The bit, half-cell and fixed-unit nodes run as m2 tracks over the gates, one track per net and
+row, with an m1 stub from each unit's drain. vdd-tied m1 strips between the columns shield the
+gate sheet from the tracks. The tracks end on m4 risers beside the array.
+
+**Down source.** The 40 sink fingers (4/10 NMOS) stand in 5 rows of 10 fingers. A row holds
+four pairs of fingers that share a drain, ordered main, replica, replica, main (the next row
+starts with the replica), with a dummy finger at each end whose gate sits on vss. Every row is
+symmetric about the core's centre line, so both sinks have their centroid there. A p-tap ring
+surrounds the sink rows.
+
+**Pump columns.** Each column holds the rows of one pump, from the bottom: the PMOS row with the
+up cascode, park switches and bit inverters; over it, sharing its routing channel, the up
+steering pair with its dummies, bootstrap capacitors, restore pair and clamps; the down cascode
+with its steering pair, dummies, bootstrap capacitors, restore pair and clamps; the NMOS bit
+inverters and enables; the follower's NMOS and PMOS rows; the nulling resistor; four rows of
+unit switches (0.42/0.15 PMOS, one per unit, in multi-finger devices per bit); and at the top
+the 1.5 pF dump capacitor and the 1 pF Miller capacitor. Every MOS row has well or substrate
+taps at both ends and every 12 um, joined by a tie strip under the row. The 2/0.15 steering
+switches and their half-size dummies are single fingers; the up cascode (10/0.5) and the down
+cascode (14/1) are drawn as four parallel fingers.
+
+**Routing.** Device pins rise on m2 to m3 tracks in the channel over each row, and nets that
+leave a row run on m4 verticals. The channel under the unit array carries the nets common to
+both pumps from one column to the other. Its bias lines (vbn, vbnc, vbpc, vbp) lie between
+supply tracks, away from the code lines.
+
+## Sizes
+
+Every drawn size comes from the device table at the top of `layout/cp_core.tcl`, which repeats
+the schematic's W, L and m for each instance. A change in `ip/cp_pump.sp` is one edit there,
+followed by `make layout` and a new LVS run. The unit array checks that its slots hold exactly
+the schematic's units.
+
+## Extraction and the simulated netlist
+
+`signoff extract` writes one device per finger: 1,298 devices for the core (1,140 PMOS, 144
+NMOS, 12 MIM capacitors, 2 resistors, with 24 and 10 shorted dummies). A bench on that netlist
+runs about 7 times slower than on the schematic's device count. `make extracted` therefore
+runs the extraction and then `scripts/merge_extracted.tcl`, which merges parallel fingers of
+equal model, W and L on the same nets into one device with m and mult equal to their count and
+keeps every wiring capacitor. The result, `build/extracted/cp_core_merged.spice`, has 182
+devices, and `signoff/cp_core.toml` signs off on it through its `extracted` key. The kit draws
+mismatch from mult, so a merged device has the spread of its fingers together. On the core's
+code-step bench at typical the merged netlist gives the same smallest step as Magic's (0.4891 %)
+in 84 s against 599 s.
+
+`make test-merge` runs the merge against a made-up netlist with a known answer, and against a
+garbled, a truncated and a missing input, which must fail.
+
+## Figures
+
+From the layout as `make layout` draws it, extracted by `signoff extract`:
+
+| figure | value |
+|---|---|
+| outline | 184 x 221 um; area 40,658 um2 as signoff measures it |
+| devices | 1,298 fingers, 182 after merging |
+| wiring capacitance, whole core | 4,985 fF |
+| out_m, out_r | 33.0 fF each |
+| switch nodes sw_up, sw_dn (each pump) | 13.7 fF, 11.4 fF |
+| bootstrapped gates gup_out, gup_dump, gdn_out, gdn_dump | 14.2, 12.5, 16.8, 18.2 fF |
+| source node sp, sink node sn | 203 fF, 117 fF |
+| bit nodes, bit 0 to bit 5 | 32 to 180 fF |
+| dump | 225 fF (beside its 1.5 pF MIM) |
+
+The plan allows 15 fF on each switch node in all; the wiring alone takes 11 to 14 fF of it. The
+bootstrapped gates carry about half their 30 fF bootstrap capacitors in wiring, which lowers the
+gate lift. The pump's owner should check both at ss_cold on the merged netlist.
+
+## Sign-off
+
+`signoff run signoff/cp_core.toml` runs the kit's DRC decks and Magic's full rules, LVS against
+`ip/cp_core.sp`, the check of the merged netlist, and the core's own row: the smallest code step
+of the main pump at 0.9 V, at least 0.4 %, from `benches/core_steps.sp` at every corner. The
+bench includes `ip/cp_bias.sp` itself, holds the main pump in test mode and holds each code for
+1 us, because a code step on the drawn core settles over several hundred ns (see
+`doc/failures.md`). One run takes 77 s wall and 215 s of CPU on 8 cores.
+
+| check | result |
+|---|---|
+| DRC, kit deck and Magic | no errors |
+| LVS | refused: the schematic still holds the pump's estimated wire loads (`cw*` in `ip/cp_pump.sp`), which are ideal capacitors |
+| merged netlist (pex) | matches, and holds all of Magic's capacitance |
+| smallest code step | 0.489 % at tt, 0.497 % at ss_cold, 0.498 % at ff_hot |
+| planted fault `replica_finger` | can't be caught while LVS is refused |
+
+`signoff extract` matches the layout to the same schematic, and with the twelve wire-load
+capacitors removed from a copy of the schematic, LVS passes and the planted fault (one replica
+MSB finger left without its drain stub) fails it, as it must.

@@ -104,19 +104,21 @@ set splits {xsfix 4}
 # Periphery rows of one pump, bottom to top; the replica's rows are their mirror image.
 # A kind marked ^ sits over the row before it and reaches down into that row's channel, so the
 # up cascode, its switches and their bootstraps share one channel; the down path has a row.
+# Kind b stacks its caps over the unit array, beside the column, reaching down into the channel
+# of the row before it.
 set rows {
     p  {xcu xcoff xpksp xpkbo xdtp xiep xifp xib0p xib1p xib2p xib3p xib4p xib5p xihp}
     n^ {xsuo xduo xsud xdud xcbuo xcbud xrbuo xrbud xkuo xkud}
     n  {xcd xsdo xddo xsdd xddd xcbdo xcbdd xrbdo xrbdd xkdo xkdd}
     n  {xnksn xdtn xoffen xien xifn xib0n xib1n xib2n xib3n xib4n xib5n xihn}
     n  {xfbs xfbd xfbg xft xfia xfib xfs xfmn xfzn}
-    p {xfla xflb xfo xfoff xfmp xfzp}
-    r {xfrz}
-    s {xsfix.0 xsfix.1}
-    s {xsfix.2 xsfix.3}
-    s {xsb5p xsb5o xsb4p}
-    s {xsb4o xsb3p xsb3o xsb2p xsb2o xsb1p xsb1o xsb0p xsb0o xshp xsho}
-    c {xcdump xfcc}
+    p  {xfla xflb xfo xfoff xfmp xfzp}
+    b  {xcdump xfcc}
+    r  {xfrz}
+    s  {xsfix.0 xsfix.1}
+    s  {xsfix.2 xsfix.3}
+    s  {xsb5p xsb5o xsb4p}
+    s  {xsb4o xsb3p xsb3o xsb2p xsb2o xsb1p xsb1o xsb0p xsb0o xshp xsho}
 }
 
 # Nets common to both pumps; every other net takes the suffix _m (main) or _r (replica)
@@ -926,6 +928,42 @@ proc layout_row {kind entries x {down 0}} {
     return [dict create kind $kind items $items pins $pins top $top bottom $bottom right $cursor]
 }
 
+# Caps stacked over the unit array between x = left and x = right, the first at the bottom
+# against left, the others against right, so that their stubs drop beside the ones below
+proc layout_stack {entries left right} {
+    set items {}
+    set pins {}
+    set y 0.0
+    set lowest_right $right
+    set index 0
+    foreach entry $entries {
+        set device [row_device $entry]
+        set info $::cell_info([dict get $device cell])
+        lassign [dict get $info outline] ox1 oy1 ox2 oy2
+        lassign [dict get $info top_plate] tx1 ty1 tx2 ty2
+        lassign [dict get $info bottom_plate] bx1 by1 bx2 by2
+        if {$index == 0} {
+            set origin_x [grid [expr {$left - $ox1}]]
+            set lowest_right [expr {$origin_x + $ox2}]
+            set plate_x [grid [expr {$origin_x + ($tx1 + $tx2) / 2.0}]]
+        } else {
+            set origin_x [grid [expr {$right - $ox2}]]
+            set plate_x [grid [expr {$origin_x + $tx2 - 0.3}]]
+            if {$plate_x - 0.17 < $lowest_right + 1.5} {error "caps $entries do not stack in [expr {$right - $left}] um"}
+        }
+        set origin_y [grid [expr {$y - $oy1}]]
+        lassign [dict get $device nets] upper lower
+        lappend pins [list [full $upper] $plate_x [grid [expr {$origin_y + $ty1}]] m4]
+        lappend pins [list [full $lower] [grid [expr {$origin_x + ($bx1 + $bx2) / 2.0}]] \
+            [grid [expr {$origin_y + $by1 - 0.08}]] m4]
+        lappend items [dict create kind cap cell [dict get $device cell] x $origin_x y $origin_y \
+            left [grid [expr {$origin_x + $ox1}]] right [grid [expr {$origin_x + $ox2}]]]
+        set y [expr {$origin_y + $oy2 + 2.0}]
+        incr index
+    }
+    return [dict create kind b items $items pins $pins top [expr {$y - 2.0}] bottom 0.0 right $right]
+}
+
 # Draw a laid-out row with its base at y
 proc draw_row {row base} {
     set kind [dict get $row kind]
@@ -1175,7 +1213,7 @@ for {set i 0} {$i < $sink_fingers / 8} {incr i} {
     set device [dict create name sink$i kind mos cell $sink_cell nets $nets gate vbn dummies 1]
     set row [layout_row n [list $device] 0.0]
     set row [layout_row n [list $device] [grid [expr {-[dict get $row right] / 2.0}]]]
-    lappend blocks [dict create full 1 lower $row upper ""]
+    lappend blocks [dict create full 1 lower $row upper "" beside ""]
 }
 set cross [expr {[llength $blocks] - 1}]
 
@@ -1186,9 +1224,16 @@ set shields {vss~1 vss~2 vdd~1 vdd~2}
 set cross_order {vss vbn vss~1 vbnc vss~2 vbpc vdd vbp vdd~1 sn_m sn_r vdd~2}
 
 # pump rows, main side
+set stack_left [grid [expr {$fixed(halfmid_m) + 1.5}]]
 foreach {kind entries} $rows {
     set down [string match *^ $kind]
     set kind [string trimright $kind ^]
+    if {$kind eq "b"} {
+        set last [lindex $blocks end]
+        dict set last beside [layout_stack $entries $stack_left -0.7]
+        lset blocks end $last
+        continue
+    }
     set row [layout_row $kind $entries $column_left $down]
     set limit [expr {$kind eq "c" ? -1.0 : $column_right}]
     if {[dict get $row right] > $limit} {
@@ -1199,16 +1244,16 @@ foreach {kind entries} $rows {
         dict set last upper $row
         lset blocks end $last
     } elseif {$kind eq "c"} {
-        lappend blocks [dict create full 0 lower "" upper $row]
+        lappend blocks [dict create full 0 lower "" upper $row beside ""]
     } else {
-        lappend blocks [dict create full 0 lower $row upper ""]
+        lappend blocks [dict create full 0 lower $row upper "" beside ""]
     }
 }
 
 # Rows of a block, each with the side of the channel that it lies on
 proc block_rows {block} {
     set rows {}
-    foreach key {lower upper} {
+    foreach key {lower upper beside} {
         if {[dict get $block $key] ne ""} {lappend rows $key [dict get $block $key]}
     }
     return $rows
@@ -1366,6 +1411,11 @@ foreach block $blocks {
     }
     set first [grid [expr {$start + $track_pitch / 2.0}]]
     set end [expr {$start + $height}]
+    set beside [dict get $block beside]
+    if {$beside ne ""} {
+        set base(beside) [grid [expr {$end + 1.6}]]
+        set top_of_stack [expr {$base(beside) + [dict get $beside top]}]
+    }
     if {$upper ne ""} {
         set capped [expr {[lsearch -exact -index 3 [dict get $upper pins] m4] >= 0}]
         set base(upper) [grid [expr {$end + ($capped ? 1.6 : 0.6) - [dict get $upper bottom]}]]

@@ -22,7 +22,7 @@ sim: rtl
 # drawn core, from the Magic script; Magic leaves no exit status, so the GDS is checked
 layout: build/layout/cp_core.gds
 
-build/layout/cp_core.gds: layout/cp_core.tcl
+build/layout/cp_core.gds: layout/cp_core.tcl ip/cp_core.sp
 	rm -rf build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/cp_core.tcl < /dev/null
 	test -f $@

@@ -125,9 +125,11 @@ set rows {
 set shared {vdd vss vbp vbpc vbn vbnc code0 code1 code2 code3 code4 code5}
 
 # Ports, in the order of the .subckt line of ip/cp_core.sp
-set ports {vdd vss vbp vbpc vbn vbnc code0 code1 code2 code3 code4 code5
-    ibn_m enf_m en_m upb_m up_m dn_m dnb_m half_m out_m
-    ibn_r enf_r en_r upb_r up_r dn_r dnb_r half_r out_r}
+set file [open ip/cp_core.sp r]
+set text [string map {"\n+" " "} [read $file]]
+close $file
+if {![regexp -line {^\.subckt\s+cp_core\s+(.*)$} $text -> ports]} {error "no cp_core in ip/cp_core.sp"}
+set ports [regexp -all -inline {\S+} $ports]
 
 # Unit array: rows, active columns, dummy columns at each end, pitches
 set unit_rows 6

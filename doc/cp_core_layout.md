@@ -38,16 +38,23 @@ starts with the replica), with a dummy finger at each end whose gate sits on vss
 symmetric about the core's centre line, so both sinks have their centroid there. A p-tap ring
 surrounds the sink rows.
 
-**Pump columns.** Each column holds the rows of one pump, from the bottom: the PMOS row with the
-up cascode, park switches and bit inverters; over it, sharing its routing channel, the up
-steering pair with its dummies, bootstrap capacitors, restore pair and clamps; the down cascode
-with its steering pair, dummies, bootstrap capacitors, restore pair and clamps; the NMOS bit
-inverters and enables; the follower's NMOS and PMOS rows; the nulling resistor; four rows of
-unit switches (0.42/0.15 PMOS, one per unit, in multi-finger devices per bit); and at the top
-the 1.5 pF dump capacitor and the 1 pF Miller capacitor. Every MOS row has well or substrate
-taps at both ends and every 12 um, joined by a tie strip under the row. The 2/0.15 steering
-switches and their half-size dummies are single fingers; the up cascode (10/0.5) and the down
-cascode (14/1) are drawn as four parallel fingers.
+**Pump columns.** Each column holds the rows of one pump. From the bottom they are:
+
+- the PMOS row with the up cascode, the park switches and the bit inverters' PMOS, and over it,
+  sharing its routing channel, the up steering pair with its dummies, bootstrap capacitors,
+  restore pair and clamps
+- the down cascode with its steering pair, dummies, bootstrap capacitors, restore pair and clamps
+- the NMOS bit inverters and enables
+- the follower's NMOS and PMOS rows, and the nulling resistor
+- four rows of unit switches (0.42/0.15 PMOS, one per unit, drawn as one multi-finger device for
+  each bit and switch)
+
+The pump's 1.5 pF dump capacitor and 1 pF Miller capacitor stand above the unit array in the
+pump's own half, the Miller capacitor over the dump capacitor, and their terminals drop on m4
+beside the dump capacitor into the channel of the follower's PMOS row. Every MOS row has well or
+substrate taps at both ends and every 12 um, joined by a tie strip under the row. The 2/0.15
+steering switches and their half-size dummies are single fingers. The up cascode (10/0.5) and
+the down cascode (14/1) are drawn as four parallel fingers each.
 
 **Routing.** Device pins rise on m2 to m3 tracks in the channel over each row, and nets that
 leave a row run on m4 verticals. The channel under the unit array carries the nets common to
@@ -64,15 +71,15 @@ the schematic's units.
 ## Extraction and the simulated netlist
 
 `signoff extract` writes one device per finger: 1,298 devices for the core (1,140 PMOS, 144
-NMOS, 12 MIM capacitors, 2 resistors, with 24 and 10 shorted dummies). A bench on that netlist
-runs about 7 times slower than on the schematic's device count. `make extracted` therefore
-runs the extraction and then `scripts/merge_extracted.tcl`, which merges parallel fingers of
-equal model, W and L on the same nets into one device with m and mult equal to their count and
-keeps every wiring capacitor. The result, `build/extracted/cp_core_merged.spice`, has 182
-devices, and `signoff/cp_core.toml` signs off on it through its `extracted` key. The kit draws
-mismatch from mult, so a merged device has the spread of its fingers together. On the core's
-code-step bench at typical the merged netlist gives the same smallest step as Magic's (0.4891 %)
-in 84 s against 599 s.
+NMOS, 12 MIM capacitors, 2 resistors, with 24 and 10 shorted dummies among them), and a bench
+on it runs about eight times slower than on the schematic's count. `make extracted` therefore
+runs the extraction and then `scripts/merge_extracted.tcl`, which merges
+parallel fingers of equal model, W and L on the same nets into one device with m and mult equal
+to their count and keeps every wiring capacitor. The result,
+`build/extracted/cp_core_merged.spice`, has 182 devices, and `signoff/cp_core.toml` signs off on
+it through its `extracted` key. The kit draws mismatch from mult, so a merged device has the
+spread of its fingers together. On the core's code-step bench at typical both netlists give a
+smallest step of 0.4891 %, the merged one in 72 s of CPU and Magic's in 573 s.
 
 `make test-merge` runs the merge against a made-up netlist with a known answer, and against a
 garbled, a truncated and a missing input, which must fail.
@@ -83,19 +90,20 @@ From the layout as `make layout` draws it, extracted by `signoff extract`:
 
 | figure | value |
 |---|---|
-| outline | 184 x 221 um; area 40,658 um2 as signoff measures it |
+| outline | 184 x 203 um (37,320 um2 as signoff measures it) |
 | devices | 1,298 fingers, 182 after merging |
 | wiring capacitance, whole core | 4,985 fF |
 | out_m, out_r | 33.0 fF each |
 | switch nodes sw_up, sw_dn (each pump) | 13.7 fF, 11.4 fF |
 | bootstrapped gates gup_out, gup_dump, gdn_out, gdn_dump | 14.2, 12.5, 16.8, 18.2 fF |
-| source node sp, sink node sn | 203 fF, 117 fF |
+| source node sp, sink node sn | 202 fF, 116 fF |
 | bit nodes, bit 0 to bit 5 | 32 to 180 fF |
-| dump | 225 fF (beside its 1.5 pF MIM) |
+| Miller node fz | 74 fF (beside its 1 pF MIM) |
+| dump | 224 fF (beside its 1.5 pF MIM) |
 
-The plan allows 15 fF on each switch node in all; the wiring alone takes 11 to 14 fF of it. The
+The plan allows 15 fF on each switch node in all, and the wiring alone takes 11 to 14 fF. The
 bootstrapped gates carry about half their 30 fF bootstrap capacitors in wiring, which lowers the
-gate lift. The pump's owner should check both at ss_cold on the merged netlist.
+gate lift. Both must be checked at ss_cold on the merged netlist.
 
 ## Sign-off
 
@@ -104,14 +112,15 @@ gate lift. The pump's owner should check both at ss_cold on the merged netlist.
 of the main pump at 0.9 V, at least 0.4 %, from `benches/core_steps.sp` at every corner. The
 bench includes `ip/cp_bias.sp` itself, holds the main pump in test mode and holds each code for
 1 us, because a code step on the drawn core settles over several hundred ns (see
-`doc/failures.md`). One run takes 77 s wall and 215 s of CPU on 8 cores.
+`doc/failures.md`). One run takes 75 s wall and 208 s of CPU, with the three corners side by
+side.
 
 | check | result |
 |---|---|
 | DRC, kit deck and Magic | no errors |
 | LVS | refused: the schematic still holds the pump's estimated wire loads (`cw*` in `ip/cp_pump.sp`), which are ideal capacitors |
 | merged netlist (pex) | matches, and holds all of Magic's capacitance |
-| smallest code step | 0.489 % at tt, 0.497 % at ss_cold, 0.498 % at ff_hot |
+| smallest code step | 0.489 % at tt, 0.497 % at ss_cold, 0.499 % at ff_hot |
 | planted fault `replica_finger` | can't be caught while LVS is refused |
 
 `signoff extract` matches the layout to the same schematic, and with the twelve wire-load

@@ -208,10 +208,10 @@ split-cascode charge follows the dump voltage. The same fix removes the divider.
   code5 onto vbn, 16 fF from code4 onto vbnc). Each code step kicked the 13 pF sink gate line,
   and the code steps at 16, 32 and 48 read 0.14, -0.01 and 0.05 %. Fix: that channel carries the
   bias lines between supply tracks, and the m4 verticals of the bias lines keep the slots beside
-  them empty; what is left is under 1.2 fF.
+  them empty. What is left is under 1.2 fF.
 - A code step on the drawn core settles over several hundred ns, against 30 ns on the schematic,
   so 30 ns a code gave steps of 0.15 to 0.85 % at typical. The bit nodes carry 30 to 180 fF of
-  wiring, and each one moves by the 0.1 V between sp and boff when its bit is steered; the
+  wiring, and each one moves by the 0.1 V between sp and boff when its bit is steered. The
   charge goes through the cascodes, whose bias lines then recover slowly. With every wiring
   capacitor removed the extracted devices give 0.499 to 0.501 %. m1 shields between the unit
   columns cut the coupling of the bit tracks onto vbp by a third (12 to 8 fF for bit 5), which

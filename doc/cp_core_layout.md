@@ -112,8 +112,8 @@ gate lift. Both must be checked at ss_cold on the merged netlist.
 of the main pump at 0.9 V, at least 0.4 %, from `benches/core_steps.sp` at every corner. The
 bench includes `ip/cp_bias.sp` itself, holds the main pump in test mode and holds each code for
 1 us, because a code step on the drawn core settles over several hundred ns (see
-`doc/failures.md`). One run takes 75 s wall and 208 s of CPU, with the three corners side by
-side.
+`doc/failures.md`). One run took 75 s wall and 208 s of CPU on a quiet machine, with the three
+corners side by side, and 127 s wall and 285 s of CPU beside other simulations.
 
 | check | result |
 |---|---|

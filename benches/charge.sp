@@ -25,7 +25,7 @@ rfb fb_source fb 1k
 
 * start in test mode with the steering gates where their bootstraps hold them, so the operating
 * point is the running pump's and the bias needs no microseconds to settle
-.ic v(xcore.xmain.gup_out)={0.5 + 0.93*vdd} v(xcore.xmain.gdn_out)={0.5 + 0.93*vdd}
+.ic v(xcore.xmain.gup_out)={0.5 + 0.85*vdd} v(xcore.xmain.gdn_out)={0.5 + 0.85*vdd}
 + v(xcore.xmain.gup_dump)=0.5 v(xcore.xmain.gdn_dump)=0.5
 
 * Twelve points of 130 ns from 105 ns: codes 0, 32 and 63 at 0.5, 0.9 and 1.05 V in trim mode,

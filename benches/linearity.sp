@@ -48,7 +48,7 @@ rfb fb_source fb 1k
 
 * start with both flops clear, as in a locked loop
 .ic v(xpfd.q_up)=0 v(xpfd.q_dn)=0
-.ic v(xcore.xmain.gup_out)={0.9 + 0.93*vdd} v(xcore.xmain.gdn_out)={0.9 + 0.93*vdd}
+.ic v(xcore.xmain.gup_out)={0.9 + 0.85*vdd} v(xcore.xmain.gdn_out)={0.9 + 0.85*vdd}
 + v(xcore.xmain.gup_dump)=0.9 v(xcore.xmain.gdn_dump)=0.9
 .save i(vout) v(phase)
 

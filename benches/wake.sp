@@ -42,7 +42,7 @@ xbrep rep_in 0 0 vdd vdd en_rep sky130_fd_sc_hd__buf_2
 * start the main pump's steering gates where their bootstraps hold them in test mode, and both
 * PFD flops clear; the parked replica's gates are clamped
 .ic v(xpfd.q_up)=0 v(xpfd.q_dn)=0
-.ic v(xcore.xmain.gup_out)={0.9 + 0.93*vdd} v(xcore.xmain.gdn_out)={0.9 + 0.93*vdd}
+.ic v(xcore.xmain.gup_out)={0.9 + 0.85*vdd} v(xcore.xmain.gdn_out)={0.9 + 0.85*vdd}
 + v(xcore.xmain.gup_dump)=0.9 v(xcore.xmain.gdn_dump)=0.9
 .save i(vout) i(vrout) v(rup) v(vdd)
 

@@ -53,8 +53,9 @@ xsb5o bit5 code5 boff vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=32 mult=32 ad=
 xshp bith halfb sp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xsho bith half boff vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* off bits' sink: the up cascode at a third of its density, opened with the pump
-xcoff boffd vbpc boff vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* off bits' sink: the up cascode's density at mid-code (3.1 uA), so boff sits within about 10 mV
+* of sp near the trimmed code and a code step barely moves the bits' drains and their wiring
+xcoff boffd vbpc boff vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xoffen boffd en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * park: while off, the source and sink nodes are pulled to their rails at once. The channel
@@ -85,15 +86,16 @@ xdud dump gup_out dump vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd
 xddo out gdn_dump out vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xddd dump gdn_out dump vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* gate bootstraps: each gate sits at the dump's voltage when off and is lifted by about 0.85 vdd
-* through 30 fF when its PFD line rises. The cross-coupled restore pair puts the off gate of each
+* gate bootstraps: each gate sits at the dump's voltage when off and is lifted by about 0.8 vdd
+* through 60 fF when its PFD line rises; the drawn gate node carries about 20 fF of devices and
+* wiring. The cross-coupled restore pair puts the off gate of each
 * pair back at the dump every edge. L 0.5 keeps their leakage under 20 pA at 110 C.
-xcbuo gup_out up sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcbud gup_dump upb sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcbuo gup_out up sky130_fd_pr__cap_mim_m3_1 w=3.9 l=7.8
+xcbud gup_dump upb sky130_fd_pr__cap_mim_m3_1 w=3.9 l=7.8
 xrbuo gup_out gup_dump dump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xrbud gup_dump gup_out dump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xcbdo gdn_out dn sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcbdd gdn_dump dnb sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcbdo gdn_out dn sky130_fd_pr__cap_mim_m3_1 w=3.9 l=7.8
+xcbdd gdn_dump dnb sky130_fd_pr__cap_mim_m3_1 w=3.9 l=7.8
 xrbdo gdn_out gdn_dump dump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xrbdd gdn_dump gdn_out dump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
@@ -150,13 +152,5 @@ xcdump dump vss sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
 * switch nodes land on their working voltages at once.
 xdtn dump enb out vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xdtp dump en out vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-
-* wire estimate: source and sink nodes span the unit array
-cwsp sp vss 20f
-cwsn sn vss 10f
-cwup sw_up vss 3f
-cwdn sw_dn vss 3f
-cwout out vss 5f
-cwdump dump vss 5f
 
 .ends cp_pump

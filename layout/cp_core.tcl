@@ -41,7 +41,7 @@ set devices {
     xib5n   nfet 0.42 0.15  1    codeb5  code5    vss
     xihp    pfet 0.42 0.15  1    halfb   half     vdd
     xihn    nfet 0.42 0.15  1    halfb   half     vss
-    xcoff   pfet 3    0.5   1    boffd   vbpc     boff
+    xcoff   pfet 1.5  0.5   1    boffd   vbpc     boff
     xoffen  nfet 1    0.15  1    boffd   en       vss
     xpksp   pfet 2    0.15  1    sp      en       vdd
     xpkbo   pfet 1    0.15  1    boff    en       vdd
@@ -87,10 +87,10 @@ set devices {
     xdtn    nfet 0.42 0.15  1    dump    enb      out
     xdtp    pfet 0.84 0.15  1    dump    en       out
     xfrz    res  0.69 15    1    fxr     vss      fz
-    xcbuo   cap  3.9  3.9   1    gup_out -        up
-    xcbud   cap  3.9  3.9   1    gup_dump -       upb
-    xcbdo   cap  3.9  3.9   1    gdn_out -        dn
-    xcbdd   cap  3.9  3.9   1    gdn_dump -       dnb
+    xcbuo   cap  3.9  7.8   1    gup_out -        up
+    xcbud   cap  3.9  7.8   1    gup_dump -       upb
+    xcbdo   cap  3.9  7.8   1    gdn_out -        dn
+    xcbdd   cap  3.9  7.8   1    gdn_dump -       dnb
     xfcc    cap  22   22    1    fz      -        dump
     xcdump  cap  27.4 27.4  1    dump    -        vss
 }

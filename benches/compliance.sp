@@ -7,7 +7,7 @@ vout out 0 pwl(0 0.9 0.15u 0.9 0.16u 0.4 0.21u 0.4 1.21u 1.2 1.22u 0.4 1.27u 0.4
 + 2.28u 0.4 2.33u 0.4 3.33u 1.2)
 
 * codes: a sweep first, then the best code and its neighbours, held by the series sources
-.param t_sweep=100n t_code=30n
+.param t_sweep=100n t_code=200n
 vcode0 code0_in 0 pulse(0 {vdd} {t_sweep + t_code} 100p 100p {t_code - 100p} {2*t_code})
 vcode1 code1_in 0 pulse(0 {vdd} {t_sweep + 2*t_code} 100p 100p {2*t_code - 100p} {4*t_code})
 vcode2 code2_in 0 pulse(0 {vdd} {t_sweep + 4*t_code} 100p 100p {4*t_code - 100p} {8*t_code})
@@ -36,13 +36,13 @@ set num_threads=1
 set keep = "$curplot"
 
 * best code at 0.9 V from a sweep, the output held until the sweep ends
-alter @vout[pwl] = [ 0 0.9 5u 0.9 ]
-tran 0.1n 2.02u 0 1n
+alter @vout[pwl] = [ 0 0.9 13u 0.9 ]
+tran 0.1n 12.9u 0 1n
 linearize i(vout)
 let pin = vector(64)
 let index = 0
 while index < 64
-  let last = floor((100n + (index + 1)*30n)/0.1n + 0.5) - 1
+  let last = floor((100n + (index + 1)*200n)/0.1n + 0.5) - 1
   let pin[index] = mean(i(vout)[last - 50, last])
   let index = index + 1
 end

@@ -5,10 +5,9 @@
 .include fixture/pump_test.inc
 vout out 0 0.9
 
-* Codes 0 to 63, 1 us each from 100 ns. Every code change swings the drawn bit nodes (30 to
-* 180 fF of wiring) by the 0.1 V between sp and boff, and the bias lines take several hundred
-* ns to recover, so 30 ns leaves steps of 0.15 to 0.85 %.
-.param t_sweep=100n t_code=1u
+* Codes 0 to 63, 200 ns each from 100 ns. A code step of the drawn core settles to 3 nA within
+* 50 ns, against 20 ns on the schematic, because its bit nodes carry 30 to 180 fF of wiring.
+.param t_sweep=100n t_code=200n
 vcode0 code0_in 0 pulse(0 {vdd} {t_sweep + t_code} 100p 100p {t_code - 100p} {2*t_code})
 vcode1 code1_in 0 pulse(0 {vdd} {t_sweep + 2*t_code} 100p 100p {2*t_code - 100p} {4*t_code})
 vcode2 code2_in 0 pulse(0 {vdd} {t_sweep + 4*t_code} 100p 100p {4*t_code - 100p} {8*t_code})
@@ -26,14 +25,14 @@ rcode5 code5_in code5 1k
 
 .control
 set num_threads=1
-tran 0.1n 64.12u 0 5n
+tran 0.1n 12.9u 0 1n
 
 * pin current over the last 5 ns of each code
 linearize i(vout)
 let pin = vector(64)
 let index = 0
 while index < 64
-  let last = floor((100n + (index + 1)*1u)/0.1n + 0.5) - 1
+  let last = floor((100n + (index + 1)*200n)/0.1n + 0.5) - 1
   let pin[index] = mean(i(vout)[last - 50, last])
   let index = index + 1
 end

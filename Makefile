@@ -3,7 +3,7 @@
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl sim layout extracted signoff test test-rtl test-measure test-merge clean
+.PHONY: all rtl sim layout extracted flow signoff test test-rtl test-measure test-merge test-flow clean
 
 all: rtl
 
@@ -34,6 +34,10 @@ build/extracted/cp_core_merged.spice: build/layout/cp_core.gds scripts/merge_ext
 	signoff extract signoff/cp_core.toml cp_core -D merged=
 	tclsh scripts/merge_extracted.tcl build/extracted/cp_core.spice $@
 
+# search logic through the stock OpenROAD flow, in build/flow
+flow:
+	tclsh flow/flow.tcl
+
 signoff: rtl layout extracted
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
@@ -49,7 +53,10 @@ test-measure:
 test-merge:
 	tclsh tests/merge/run.tcl
 
-test: rtl signoff test-rtl test-measure test-merge
+test-flow:
+	tclsh tests/flow/run.tcl
+
+test: rtl signoff test-rtl test-measure test-merge test-flow
 	@echo "open items (signoff/pending):"
 	@grep -v '^\s*#' signoff/pending | grep -v '^\s*$$'
 

@@ -112,8 +112,9 @@ says otherwise; the run named in the last column reproduces them.
    * - S4
      - major
      - Supply current figures left out the logic.
-     - The macro bench adds the plan's 20 uA allowance for the logic to both figures; the
-       flow's own estimate is not built (listed).
+     - The macro bench adds the plan's 20 uA allowance for the logic to both figures. The
+       flow estimates 22.6 uA in normal mode and 144 uA in trim, which the macro bench does not
+       take yet (listed).
      - ``idd_normal`` and ``idd_trim`` rows.
    * - R11
      - blocker

@@ -50,9 +50,11 @@ line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every miss is on the
 | model against transistors | <= 0.3 % | not built | | | |
 | logic bench failures | 0 | not built | | | |
 | outputs unknown after reset (Icarus) | 0 | 0 | | | reset |
-| flow violations, setup and hold slack | 0, >= 0, >= 0 | not run | | | |
+| flow violations, setup and hold slack, worst of slow and fast with a 5 % derate | 0, >= 0, >= 0 | 0, 0.363 ns, 0.182 ns | | | flow |
 
-Every figure above is from the schematic. The pump core is drawn (`doc/cp_core_layout.md`) and
+Every figure above is from the schematic, except the flow row, which comes from the routed
+search logic (`doc/logic_flow.md`) and from `signoff sim signoff/cptrim.toml flow` on the commit
+that added the flow. The pump core is drawn (`doc/cp_core_layout.md`) and
 has its own configuration, `signoff/cp_core.toml`, but `signoff/cptrim.toml` does not simulate its
 layout yet. All the figures above come from one
 `make test` on a clean clone of the commit "Macro bench reads the residual at the pump pin, not
@@ -70,6 +72,8 @@ are rows of `signoff/blocks.toml`, and `doc/design_review.rst` gives their figur
 | `make layout` | draws the pump core with Magic from `layout/cp_core.tcl` into `build/layout/cp_core.gds` |
 | `make extracted` | extracts the core with `signoff extract` and merges its parallel fingers into `build/extracted/cp_core_merged.spice`, the netlist that the core's configuration simulates |
 | `make test-merge` | runs the finger merge against known answers and inputs that must fail |
+| `make flow` | takes the search logic through the stock OpenROAD flow on sky130hd in `build/flow`, times it at the slow and fast corners and estimates its supply current |
+| `make test-flow` | runs the flow's report reader against known answers and reports that must fail |
 | `make test` | builds the logic and the core from source, runs `signoff run` on each configuration in `signoff/`, then the project's own tests, and prints `signoff/pending` |
 
 `make test` needs ngspice 45 with its Icarus co-simulation library, Icarus Verilog, tclsh, Magic,
@@ -84,8 +88,9 @@ are rows of `signoff/blocks.toml`, and `doc/design_review.rst` gives their figur
 | `ip/` | one block a file: pfd, cp_bias, cp_pump, cp_core, repnode, buffer, comparator, the logic's mixed-signal wrapper ctrl, and the top cptrim |
 | `layout/` | the Magic script that draws the pump core |
 | `rtl/` | the search logic and its one-vector wrapper for ngspice's d_cosim |
+| `flow/` | the OpenROAD flow script for the search logic, its flow configuration and its timing constraints |
 | `benches/` | plain ngspice decks, one per bench, with their measurement scripts in `benches/measure/` and shared instance lists in `benches/fixture/` |
 | `scripts/` | the macro run, the finger merge of the extracted core, and the layout picture |
 | `signoff/` | `cptrim.toml` (the specification's rows, with the locked limits), `blocks.toml` (the blocks' own budgets and review runs), `cp_core.toml` (the drawn core), `pending` |
 | `tests/` | the logic's Icarus testbenches, known-answer cases for the measurement scripts and the finger merge, and the planted faults |
-| `doc/` | the design review table, the design failures met so far, and the core's layout |
+| `doc/` | the design review table, the design failures met so far, the core's layout and the logic's flow |

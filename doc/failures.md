@@ -275,3 +275,17 @@ ngspice runs of the schematic at typical unless a corner is named.
   extracted` runs the extraction with `-D merged=`, which leaves the key empty.
 - Magic exits with status 0 when its script stops on an error. Fix: `make layout` removes the
   old output first and checks that the GDS was written.
+
+## Logic flow
+
+- With the stock clock tree settings, CTS built the tree of clkbuf_16 and put a chain of three
+  delay buffers on the free-running branch to match the latency behind the clock gate. Nine
+  clkbuf_16 toggling at 100 MHz drew about 100 uA at typical in normal mode, five times the
+  logic's allowance. Fix: `flow/config.mk` gives CTS only clkbuf_1 and clkbuf_2, no latency
+  balancing and no dummy loads. Normal mode is now 22.6 uA, of which the five synchroniser flops
+  and the clock gate take 12.7 uA.
+- The first routed run missed setup at the slow corner by 0.37 ns on cmp into the trial
+  register. buffer_ports had put clkdlybuf4s15_1, a delay cell, on every port, which cost 0.53 ns
+  on cmp, and the comparator was budgeted at 2 ns where its own row allows 1.5 ns (it decides in
+  1.11 ns at ss_cold). Fix: the port buffers are buf_2, and the budget of cmp is 3.0 ns from the
+  clock at the strobe flop. The slack is now 0.36 ns.

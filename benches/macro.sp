@@ -1,12 +1,33 @@
-* Whole macro from reset through trim to locked pumping, then the residual
+* Whole macro from reset through trim to locked pumping, then the residual and a settled code sweep
 
 .include ../ip/cptrim.sp
 .include ../ip/ctrl.sp
 
 .param period=10n
 .param trim_start=103.7n
-.param test_start=1600n
 .param logic_ua=20
+
+* The clocks stop after clock_cycles, and test mode starts 4 ns later. The supply is read over
+* the last four cycles of normal mode, once the raised bias drive has ended, and the residual
+* 250 ns and 450 ns into test mode. The code sweep then steps the forced code one code at a time
+* from the trimmed code, reading each code sweep_step after its step.
+.param clock_cycles=216
+.param test_start={clock_cycles*period}
+.csparam period={period}
+.csparam trim_start={trim_start}
+.csparam test_start={test_start}
+.csparam logic_ua={logic_ua}
+.csparam supply={vdd}
+.csparam trim_window_start=300n
+.csparam trim_window_end=1300n
+.csparam normal_start={1n + (clock_cycles - 5)*period}
+.csparam normal_end={1n + (clock_cycles - 1)*period}
+.csparam early_start={test_start + 240n}
+.csparam early_end={test_start + 250n}
+.csparam late_start={test_start + 440n}
+.csparam late_end={test_start + 450n}
+.csparam sweep_step=100n
+.csparam sweep_steps=16
 
 * supply and the macro; the 10 uA reference comes from the bench's own supply
 vdd vdd 0 {vdd}
@@ -18,12 +39,12 @@ xdut vdd 0 ibias ref fb rst_n trim_en code_frc code_in0 code_in1 code_in2 code_i
 * ammeter at the pump's pin, so the residual excludes the loop filter's discharge
 vpin cpout_pin cpout 0
 
-* reference, 1 kohm and 100 ps edges
-vref ref_source 0 pulse(0 {vdd} 1n 100p 100p 4.9n {period})
+* reference, 1 kohm and 100 ps edges, stopping after the last normal-mode cycle
+vref ref_source 0 pulse(0 {vdd} 1n 100p 100p 4.9n {period} {clock_cycles})
 rref ref_source ref 1k
 
 * feedback 30 ps late and slipping 0.2 ps a cycle, as a PLL off lock would be
-vfb fb_source 0 pulse(0 {vdd} 1.03n 100p 100p 4.9n {period + 0.2p})
+vfb fb_source 0 pulse(0 {vdd} 1.03n 100p 100p 4.9n {period + 0.2p} {clock_cycles})
 rfb fb_source fb 1k
 
 * reset, trim request, test mode
@@ -35,14 +56,21 @@ vtm tm_source 0 pwl(0 0 {test_start} 0 {test_start + 100p} {vdd})
 rtmu tm_source tm_up 1k
 rtmd tm_source tm_dn 1k
 
-* no forced code
-vfrc code_frc 0 0
-vcin0 code_in0 0 0
-vcin1 code_in1 0 0
-vcin2 code_in2 0 0
-vcin3 code_in3 0 0
-vcin4 code_in4 0 0
-vcin5 code_in5 0 0
+* forced code, off until the code sweep, which alters these sources
+vfrc frc_source 0 0
+rfrc frc_source code_frc 1k
+vcin0 cin_source0 0 0
+vcin1 cin_source1 0 0
+vcin2 cin_source2 0 0
+vcin3 cin_source3 0 0
+vcin4 cin_source4 0 0
+vcin5 cin_source5 0 0
+rcin0 cin_source0 code_in0 1k
+rcin1 cin_source1 code_in1 1k
+rcin2 cin_source2 code_in2 1k
+rcin3 cin_source3 code_in3 1k
+rcin4 cin_source4 code_in4 1k
+rcin5 cin_source5 code_in5 1k
 
 * code outputs into a register's input
 ccode0 code0 0 2f
@@ -62,55 +90,33 @@ cripple cpout 0 2p
 * test mode holds cpout at 0.9 V through a bench switch
 vhold hold 0 0.9
 vholdon hold_on 0 pwl(0 0 {test_start} 0 {test_start + 100p} 1)
-shold cpout hold hold_on 0 hold_switch
-.model hold_switch sw vt=0.5 vh=0.1 ron=10 roff=1e12
+shold cpout hold hold_on 0 bench_switch
+.model bench_switch sw vt=0.5 vh=0.1 ron=10 roff=1e12
 
-* second bias and core on their own supply: codes 16 to 47, 50 ns a code, for the best code.
-* A code step settles with a 25 ns time constant, so a full 64-code sweep at 25 ns a code read a
-* step late; 16 to 47 holds the best code for an untrimmed mismatch within +-8 %.
-vdd2 vdd2 0 {vdd}
-ibias2 vdd2 ibias2 10u
-xbias2 vdd2 0 ibias2 vbp2 vbpc2 vbn2 vbnc2 dump_m2 dump_r2 ibn_buf2 ibn_cmp2 ibn_dly2 cp_bias
-xcore2 vdd2 0 vbp2 vbpc2 vbn2 vbnc2 0 vdd2 vdd2 0 vdd2 sweep0 sweep1 sweep2 sweep3 sweep4 sweep5 out2 dump_m2
-+ vdd2 0 0 vdd2 vdd2 outr2 dump_r2 cp_core
-xnbuf2 ibn_buf2 ibn_buf2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xncmp2 ibn_cmp2 ibn_cmp2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xndly2 ibn_dly2 ibn_dly2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-vout2 out2 0 0.9
-voutr2 outr2 0 0.9
-vsweep0 sweep0 0 pulse(0 {vdd} 50n 100p 100p {50n - 100p} 100n)
-vsweep1 sweep1 0 pulse(0 {vdd} 100n 100p 100p {100n - 100p} 200n)
-vsweep2 sweep2 0 pulse(0 {vdd} 200n 100p 100p {200n - 100p} 400n)
-vsweep3 sweep3 0 pulse(0 {vdd} 400n 100p 100p {400n - 100p} 800n)
-vsweep4 sweep4 0 pwl(0 {vdd} 800n {vdd} 800.1n 0)
-vsweep5 sweep5 0 pwl(0 0 800n 0 800.1n {vdd})
-
-.save v(vdd) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(cpout) v(trim_en)
-.save i(vdd) i(vpin) i(vout2)
-
-* trim time, in reference cycles from trim_en
-.meas tran done_at when v(done)={vdd/2} rise=1
-.meas tran trim_cycles param='(done_at - trim_start)/period'
-
-* supply current: trim window, and normal mode after done; the logic's share is its budget
-.meas tran idd_trim_a avg i(vdd) from=300n to=1300n
-.meas tran idd_normal_a avg i(vdd) from=1480n to=1590n
-.meas tran idd_trim_ua param='-idd_trim_a*1e6 + logic_ua'
-.meas tran idd_normal_ua param='-idd_normal_a*1e6 + logic_ua'
-
-* residual with tm_up and tm_dn held, a cycle at a time after the switch to test mode
-* Read at the pump's pin: the hold source also takes the loop filter's discharge, which decays
-* with the filter's 160 ns time constant and would add to or mask the pump's own mismatch.
-.meas tran residual_early avg i(vpin) from=1700n to=1710n
-.meas tran residual_late avg i(vpin) from=1790n to=1800n
-.meas tran residual_pct param='100*abs(residual_late)/20u'
-.meas tran residual_drift_pct param='100*abs(residual_late - residual_early)/20u'
+.save v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) i(vdd) i(vpin)
 
 .control
 set num_threads=1
-tran 50p 1800n 0 250p
+option klu
+
+* XSPICE parts force trtol to 1. Through the search it is raised only to 2: at 3 and above the
+* replica's decisions at trial codes 28 and 29 come out otherwise than in a run at ten times
+* tighter tolerances, at tt. Once done has risen no replica charge is integrated any more, so 7
+* serves for the normal-mode and test-mode reads.
+set xtrtol=2
+
+* Reset and trim, then normal mode and test mode with the clocks stopped. The run pauses after
+* the residual is read, and the measurement steps the code sweep from there.
+let run_stop = late_end + sweep_steps*sweep_step + 10n
+let done_level = supply/2
+stop when v(done) > $&done_level
+tran 50p $&run_stop 0 250p
+set xtrtol=7
+delete all
+stop when time > $&late_end
+resume
 .include measure/macro.ctl
-* stop here, so batch mode runs no second analysis
+* stop here, so batch mode runs no further analysis
 quit
 .endc
 

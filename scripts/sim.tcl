@@ -61,7 +61,7 @@ puts "running the whole macro at $corner ($process, $vdd V, $temp C) in $folder"
 cd $folder
 set pipe [open "|ngspice -b macro.sp 2>@1" r]
 while {[gets $pipe line] >= 0} {
-    if {[regexp {^(cptrim_ctrl|trim_cycles|trim_code|best_code|code_error|residual|idd_|Error|error)} $line]} {
+    if {[regexp {^(cptrim_ctrl|macro:|trim_cycles|trim_code|best_code|code_error|best_residual|residual|idd_|Error|error)} $line]} {
         puts $line
     }
 }

@@ -1,57 +1,151 @@
-* Trimmed code, best code of the swept copy, and their difference
-* Reads the code pins at code_time and the copy's pin current 48 ns into each 50 ns code
-* (codes 16 to 47), on a copy of the run resampled every step.
+* Trim time, supply currents, residual and code error of the whole macro
+* Runs in the transient, paused just after late_end. The code sweep resumes it one forced code
+* at a time through the sources vfrc and vcin0 to vcin5. Times and levels come from the deck's
+* .csparam vectors.
 
-let vmid = v(vdd)[0]/2
-set vmid = "$&vmid"
-linearize v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) i(vout2)
-let vmid = $vmid
-let step = 50p
-let code_time = 1550n
-let samples = 0
-let samples = length(time)
-if samples < 1800n/step
-  echo "macro: the run holds" $&samples "steps, short of 1800 ns"
-  quit 1
-end
-if abs(time[1] - time[0] - step) > step/100
-  echo "macro: resampled at the wrong step"
+let nominal = 20u
+let vmid = supply/2
+let run_end = time[length(time) - 1]
+if run_end < late_end
+  echo "macro: the transient ends at" $&run_end "s, before the residual is read"
   quit 1
 end
 
-* trimmed code from the pins
-let index = floor(code_time/step + 0.5)
+* trim time, in reference cycles from trim_en
+let done_at = -1
+meas tran done_at when v(done)=$&vmid rise=1
+if done_at < 0
+  echo "macro: done never rose"
+  quit 1
+end
+let trim_cycles = (done_at - trim_start)/period
+
+* Check the windows against done: the supply window must lie inside the search, and the
+* normal-mode window after the raised bias drive, which runs 40 cycles past done.
+if done_at < trim_window_end
+  echo "macro: done rose before the trim supply window ends"
+  quit 1
+end
+if done_at + 41*period > normal_start
+  echo "macro: the raised bias drive may still be on in the normal-mode window"
+  quit 1
+end
+
+* supply current; the logic's share is its budget
+meas tran idd_trim_a avg i(vdd) from=$&trim_window_start to=$&trim_window_end
+meas tran idd_normal_a avg i(vdd) from=$&normal_start to=$&normal_end
+let idd_trim_ua = -idd_trim_a*1e6 + logic_ua
+let idd_normal_ua = -idd_normal_a*1e6 + logic_ua
+
+* trimmed code from the pins, just before test mode
+let code_at = test_start - 5n
 let trim_code = 0
 let weight = 1
 foreach pin code0 code1 code2 code3 code4 code5
-  if v($pin)[index] > vmid
+  meas tran level_$pin find v($pin) at=$&code_at
+  if level_$pin > vmid
     let trim_code = trim_code + weight
   end
   let weight = 2*weight
 end
 
-* best code: the smallest |Iup - Idn| of the copy
-let sweep = vector(32)
-let index = 0
-while index < 32
-  let sweep[index] = i(vout2)[floor((index*50n + 48n)/step + 0.5)]
-  let index = index + 1
-end
-let best_index = 0
-let index = 1
-while index < 32
-  if abs(sweep[index]) < abs(sweep[best_index])
-    let best_index = index
-  end
-  let index = index + 1
-end
-let best_code = 16 + best_index
+* residual in test mode at two times, and its drift between them
+meas tran residual_early avg i(vpin) from=$&early_start to=$&early_end
+meas tran residual_late avg i(vpin) from=$&late_start to=$&late_end
+let residual_pct = 100*abs(residual_late)/nominal
+let residual_drift_pct = 100*abs(residual_late - residual_early)/nominal
+print trim_cycles idd_trim_ua idd_normal_ua residual_pct residual_drift_pct
 
-* a best code at the window's edge may lie outside it
-if best_index = 0 | best_index = 31
-  echo "macro: the copy's best code is at the edge of the swept window"
+* Settled code sweep of the same pump. From the trimmed code, force one code at a time
+* towards the zero crossing of the pin current, and stop once it changes sign or grows.
+* If the first step makes it grow, the sweep turns and starts again on the other side.
+let direction = 1
+if residual_late > 0
+  let direction = -1
+end
+let best_code = trim_code
+let best_current = residual_late
+let code = trim_code
+let previous = residual_late
+let turned = 0
+let steps = 0
+let finished = 0
+let read_end = late_end
+alter vfrc dc = $&supply
+while steps < sweep_steps
+  let next = code + direction
+  if next < 0 | next > 63
+    let finished = 1
+    break
+  end
+
+  * apply the next code and run to its read
+  let rest = next
+  foreach bit 0 1 2 3 4 5
+    let level = supply*(rest - 2*floor(rest/2))
+    alter vcin$bit dc = $&level
+    let rest = floor(rest/2)
+  end
+  let read_start = read_end + sweep_step - 10n
+  let read_end = read_end + sweep_step
+  delete all
+  stop when time > $&read_end
+  resume
+  let run_end = time[length(time) - 1]
+  if run_end < read_end
+    echo "macro: the transient ends at" $&run_end "s, before code" $&next "is read"
+    quit 1
+  end
+  let steps = steps + 1
+
+  * the pins must hold the forced code
+  let pin_code = 0
+  let weight = 1
+  foreach pin code0 code1 code2 code3 code4 code5
+    meas tran sweep_$pin find v($pin) at=$&read_start
+    if sweep_$pin > vmid
+      let pin_code = pin_code + weight
+    end
+    let weight = 2*weight
+  end
+  if pin_code <> next
+    echo "macro: the pins hold code" $&pin_code "instead of the forced" $&next
+    quit 1
+  end
+
+  meas tran sweep_current avg i(vpin) from=$&read_start to=$&read_end
+  let sweep_pct = 100*sweep_current/nominal
+  echo "macro: forced code" $&next "reads" $&sweep_pct "%"
+  if abs(sweep_current) < abs(best_current)
+    let best_code = next
+    let best_current = sweep_current
+  end
+
+  * stop at the sign change, or where the current grows again
+  if sweep_current*residual_late <= 0
+    let finished = 1
+    break
+  end
+  if abs(sweep_current) > abs(previous)
+    if steps = 1 & turned = 0
+      let direction = -direction
+      let code = trim_code
+      let previous = residual_late
+      let turned = 1
+    else
+      let finished = 1
+      break
+    end
+  else
+    let code = next
+    let previous = sweep_current
+  end
+end
+if finished = 0
+  echo "macro: the code sweep found no minimum in" $&steps "steps"
   quit 1
 end
 
 let code_error = abs(trim_code - best_code)
-print trim_code best_code code_error
+let best_residual_pct = 100*abs(best_current)/nominal
+print trim_code best_code code_error best_residual_pct

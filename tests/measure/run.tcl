@@ -2,7 +2,7 @@
 # Measurement scripts against known answers
 
 set root [file normalize [file join [file dirname [info script]] .. ..]]
-set cases [lsort [glob -nocomplain -directory [file join $root tests cases] {codesweep_*.sp} {compliance_*.sp} {macro_*.sp} {linearity_*.sp} {charge_*.sp}]]
+set cases [lsort [glob -nocomplain -directory [file join $root tests cases] {codesweep_*.sp} {compliance_*.sp} {macro_*.sp} {linearity_*.sp} {charge_*.sp} {forced_*.sp}]]
 if {[llength $cases] == 0} {
     puts "no measurement cases found"
     exit 1

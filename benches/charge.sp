@@ -39,6 +39,7 @@ rfb fb_source fb 1k
 
 .control
 set num_threads=1
+option klu
 set keep = "$curplot"
 let errors = vector(9)
 let widths = vector(9)

@@ -51,6 +51,7 @@ clhi cmphi 0 5f
 
 .control
 set num_threads=1
+option klu
 
 * pass 1: offset from the ramp, both directions
 tran 0.1n 2450n

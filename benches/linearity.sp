@@ -44,6 +44,7 @@ rfb fb_source fb 1k
 
 .control
 set num_threads=1
+option klu
 let phase = vector(21)
 let charge = vector(21)
 set keep = "$curplot"

@@ -68,6 +68,7 @@ Crdnb rdnb vss 10f
 
 .control
 set num_threads=1
+option klu
 echo "pfd: running 200 ns"
 tran 10p 200n
 echo "pfd: measuring"

@@ -16,10 +16,12 @@ build/rtl/cptrim_ctrl.vvp: rtl/cptrim_ctrl_cosim.sv rtl/cptrim_ctrl.sv
 sim: rtl
 	tclsh scripts/sim.tcl $(CORNER)
 
+# Each configuration's wall and CPU seconds go to build/signoff-times.txt; .ci/run prints them.
 signoff: rtl
+	@: > build/signoff-times.txt
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
-	  signoff run $$config || exit 1; \
+	  /usr/bin/time -a -o build/signoff-times.txt -f "$$config %e %U %S" signoff run $$config || exit 1; \
 	done
 
 test-rtl:

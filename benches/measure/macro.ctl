@@ -70,8 +70,21 @@ let previous = residual_late
 let turned = 0
 let steps = 0
 let finished = 0
-let read_end = late_end
+
+* Preset code_in to the trimmed code for 2 ns before code_frc rises, so that the pins hold
+* that code whichever of code_frc and code_in reaches the logic first.
+let rest = trim_code
+foreach bit 0 1 2 3 4 5
+  let level = supply*(rest - 2*floor(rest/2))
+  alter vcin$bit dc = $&level
+  let rest = floor(rest/2)
+end
+let read_end = late_end + 2n
+delete all
+stop when time > $&read_end
+resume
 alter vfrc dc = $&supply
+
 while steps < sweep_steps
   let next = code + direction
   if next < 0 | next > 63

@@ -6,9 +6,9 @@
 * The operating point at 0 s is the DC reference: test mode is on and bench switches hold the
 * code pins, since the co-simulated logic has not run yet and its outputs sit low, as in normal
 * mode. From 2 ns the logic holds the forced code and the clocks run for clock_cycles. Test mode
-* then starts again with the clocks stopped, and the residual is read at the macro bench's
-* times, 250 ns and 450 ns in. The code then steps down by one and back, and is read one
-* sweep step later, as in the macro bench's code sweep.
+* then starts again with the clocks stopped, and the residual is read 250 ns and 450 ns in,
+* the macro bench's earliest settled read. The code then steps down by one and back, and is
+* read one sweep step later, as in the macro bench's code sweep.
 .param period=10n
 .param clock_cycles=21
 .param test_start={(clock_cycles + 1)*period}

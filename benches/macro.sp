@@ -8,9 +8,11 @@
 .param logic_ua=20
 
 * The clocks stop after clock_cycles, and test mode starts 4 ns later. The supply is read over
-* the last four cycles of normal mode, once the raised bias drive has ended, and the residual
-* 250 ns and 450 ns into test mode. The code sweep then steps the forced code one code at a time
-* from the trimmed code, reading each code sweep_step after its step.
+* the last four cycles of normal mode, once the raised bias drive has ended. The residual is read
+* every residual_step from 250 ns into test mode until two successive reads move by no more than
+* settle_current, so the earliest settled read is 450 ns in. The code sweep then steps the
+* forced code one code at a time from the trimmed code, reading each code sweep_step after its
+* step.
 .param clock_cycles=216
 .param test_start={clock_cycles*period}
 .csparam period={period}
@@ -22,10 +24,11 @@
 .csparam trim_window_end=1300n
 .csparam normal_start={1n + (clock_cycles - 5)*period}
 .csparam normal_end={1n + (clock_cycles - 1)*period}
-.csparam early_start={test_start + 240n}
-.csparam early_end={test_start + 250n}
-.csparam late_start={test_start + 440n}
-.csparam late_end={test_start + 450n}
+.csparam residual_first={test_start + 250n}
+.csparam residual_step=100n
+.csparam residual_window=10n
+.csparam residual_limit={test_start + 2500n}
+.csparam settle_current=1n
 .csparam sweep_step=100n
 .csparam sweep_steps=16
 
@@ -105,15 +108,15 @@ option klu
 * serves for the normal-mode and test-mode reads.
 set xtrtol=2
 
-* Reset and trim, then normal mode and test mode with the clocks stopped. The run pauses after
-* the residual is read, and the measurement steps the code sweep from there.
-let run_stop = late_end + sweep_steps*sweep_step + 10n
+* Reset and trim, then normal mode and test mode with the clocks stopped. The run pauses at the
+* first residual read, and the measurement resumes it for the later reads and the code sweep.
+let run_stop = residual_limit + 2n + sweep_steps*sweep_step + 10n
 let done_level = supply/2
 stop when v(done) > $&done_level
 tran 50p $&run_stop 0 250p
 set xtrtol=7
 delete all
-stop when time > $&late_end
+stop when time > $&residual_first
 resume
 .include measure/macro.ctl
 * stop here, so batch mode runs no further analysis

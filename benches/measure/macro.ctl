@@ -1,12 +1,12 @@
 * Trim time, supply currents, residual and code error of the whole macro
-* Runs in the transient, paused just after late_end. The code sweep resumes it one forced code
-* at a time through the sources vfrc and vcin0 to vcin5. Times and levels come from the deck's
-* .csparam vectors.
+* Runs in the transient, paused just after residual_first. The later residual reads resume it,
+* and the code sweep resumes it one forced code at a time through the sources vfrc and vcin0 to
+* vcin5. Times and levels come from the deck's .csparam vectors.
 
 let nominal = 20u
 let vmid = supply/2
 let run_end = time[length(time) - 1]
-if run_end < late_end
+if run_end < residual_first
   echo "macro: the transient ends at" $&run_end "s, before the residual is read"
   quit 1
 end
@@ -49,24 +49,57 @@ foreach pin code0 code1 code2 code3 code4 code5
   let weight = 2*weight
 end
 
-* residual in test mode at two times, and its drift between them
-meas tran residual_early avg i(vpin) from=$&early_start to=$&early_end
-meas tran residual_late avg i(vpin) from=$&late_start to=$&late_end
-let residual_pct = 100*abs(residual_late)/nominal
-let residual_drift_pct = 100*abs(residual_late - residual_early)/nominal
-print trim_cycles idd_trim_ua idd_normal_ua residual_pct residual_drift_pct
+* Residual in test mode, read every residual_step until two successive steps move it by
+* settle_current or less; the drift is that of the last two steps.
+let read_end = residual_first
+let reads = 0
+let settled = 0
+let older = 0
+let old = 0
+while settled = 0
+  if reads > 0
+    let read_end = read_end + residual_step
+    if read_end > residual_limit
+      echo "macro: the residual has not settled by" $&residual_limit "s"
+      quit 1
+    end
+    delete all
+    stop when time > $&read_end
+    resume
+  end
+  let run_end = time[length(time) - 1]
+  if run_end < read_end
+    echo "macro: the transient ends at" $&run_end "s, before the residual is read"
+    quit 1
+  end
+  let read_start = read_end - residual_window
+  meas tran residual_read avg i(vpin) from=$&read_start to=$&read_end
+  let reads = reads + 1
+  if reads >= 3
+    if abs(residual_read - old) <= settle_current & abs(old - older) <= settle_current
+      let settled = 1
+      let residual_drift_pct = 100*abs(residual_read - older)/nominal
+    end
+  end
+  let older = old
+  let old = residual_read
+end
+let residual_current = residual_read
+let residual_pct = 100*abs(residual_current)/nominal
+let residual_settled_ns = (read_end - test_start)*1e9
+print trim_cycles idd_trim_ua idd_normal_ua residual_pct residual_drift_pct residual_settled_ns
 
 * Settled code sweep of the same pump. From the trimmed code, force one code at a time
 * towards the zero crossing of the pin current, and stop once it changes sign or grows.
 * If the first step makes it grow, the sweep turns and starts again on the other side.
 let direction = 1
-if residual_late > 0
+if residual_current > 0
   let direction = -1
 end
 let best_code = trim_code
-let best_current = residual_late
+let best_current = residual_current
 let code = trim_code
-let previous = residual_late
+let previous = residual_current
 let turned = 0
 let steps = 0
 let finished = 0
@@ -79,7 +112,7 @@ foreach bit 0 1 2 3 4 5
   alter vcin$bit dc = $&level
   let rest = floor(rest/2)
 end
-let read_end = late_end + 2n
+let read_end = read_end + 2n
 delete all
 stop when time > $&read_end
 resume
@@ -135,7 +168,7 @@ while steps < sweep_steps
   end
 
   * stop at the sign change, or where the current grows again
-  if sweep_current*residual_late <= 0
+  if sweep_current*residual_current <= 0
     let finished = 1
     break
   end
@@ -143,7 +176,7 @@ while steps < sweep_steps
     if steps = 1 & turned = 0
       let direction = -direction
       let code = trim_code
-      let previous = residual_late
+      let previous = residual_current
       let turned = 1
     else
       let finished = 1

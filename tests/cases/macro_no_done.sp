@@ -10,10 +10,11 @@
 .csparam trim_window_end=1300n
 .csparam normal_start=2111n
 .csparam normal_end=2151n
-.csparam early_start=2400n
-.csparam early_end=2410n
-.csparam late_start=2600n
-.csparam late_end=2610n
+.csparam residual_first=2410n
+.csparam residual_step=100n
+.csparam residual_window=10n
+.csparam residual_limit=4660n
+.csparam settle_current=1n
 .csparam sweep_step=100n
 .csparam sweep_steps=16
 
@@ -38,14 +39,14 @@ bcode5 code5 0 v = v(code_frc) > 0.9 ? v(code_in5) : 1.8
 
 * pin current: the residual at the trimmed code, then the forced code's
 vpin pin 0 0
-ipin 0 pin pwl(0 0 2160n 0 2160.1n -0.4u 2500n -0.4u 2500.1n -0.33u 2620n -0.33u 2620.1n 0)
-bforced 0 pin i = v(code_frc) > 0.9 ? (v(pin_code) - 40.3)*0.1u : 0
+vresidual residual 0 pwl(0 0 2160n 0 2160.1n -0.4 2460n -0.4 2460.1n -0.36 2560n -0.36 2560.1n -0.3305 2660n -0.3305 2660.1n -0.33)
+bpin 0 pin i = v(code_frc) > 0.9 ? (v(pin_code) - 40.3)*0.1u : v(residual)*1u
 bpincode pin_code 0 v = (v(code0) > 0.9) + 2*(v(code1) > 0.9) + 4*(v(code2) > 0.9)
 + + 8*(v(code3) > 0.9) + 16*(v(code4) > 0.9) + 32*(v(code5) > 0.9)
 
 .control
-let run_stop = late_end + sweep_steps*sweep_step + 10n
-stop when time > $&late_end
+let run_stop = residual_limit + 2n + sweep_steps*sweep_step + 10n
+stop when time > $&residual_first
 tran 1n $&run_stop
 .include ../../benches/measure/macro.ctl
 quit 0

@@ -40,8 +40,8 @@ says otherwise; the run named in the last column reproduces them.
        steered, never opened. Off bits now go to a node that a cascode holds near the source
        node, so a code change moves no drain either.
      - Not run as its own bench yet (listed). A code step of the main pump settles with a
-       25 ns time constant in a scratch run, which is why the macro bench's copy dwells 50 ns a
-       code.
+       25 ns time constant in a scratch run, so the macro bench's code sweep reads each code
+       100 ns after its step.
    * - R4
      - blocker
      - A transmission-gate precharge switch was off at ss, 1.62 V, -20 C.
@@ -52,10 +52,12 @@ says otherwise; the run named in the last column reproduces them.
      - major
      - Reading Iup and Idn one at a time pulled the dump to a rail.
      - The residual is read with tm_up and tm_dn both held and cpout at 0.9 V.
-     - Macro bench, read at the macro's cpout pin: the pump's current moves 0.03 % of 20 uA at
-       tt and 0.06 % at ff_hot between the cycle 100 ns after the change to test mode and the
-       cycle 190 ns after it. An earlier read at the hold source took in the loop filter's
-       discharge as well (doc/failures.md).
+     - ``signoff sim signoff/blocks.toml forced``: with a code forced from reset, the pin current
+       450 ns into test mode and 100 ns after a one-code step lies within 0.013 %, 0.037 % and
+       0.010 % of 20 uA of the operating point at that code, at tt, ss_cold and ff_hot (row
+       ``testmode_settle``, 0.05 %). After a trim the first cut takes longer, so the macro
+       bench reads until two successive reads 100 ns apart agree within 1 nA: 1350 ns into
+       test mode at tt, where the read lies 0.010 % from the DC value (doc/failures.md).
    * - R6
      - major
      - The mismatch budget left out the mean, and the unit fingers were too narrow.
@@ -73,8 +75,10 @@ says otherwise; the run named in the last column reproduces them.
      - major
      - The CPU budget priced the macro on the schematic at default tolerances.
      - 5 CPU minutes for one extracted macro run.
-     - The schematic macro run at tt takes 15 CPU minutes. Nothing is extracted yet;
-       both are listed.
+     - The schematic macro run at tt takes 5.8 CPU minutes (``signoff sim signoff/cptrim.toml
+       macro --corner tt --samples 0``), down from 14.5. The trimmed code is that of a run at
+       ten times tighter tolerances, the residual and the code sweep lie within 0.001 % of it,
+       and the supply currents within 1.1 uA. Nothing is extracted yet; both are listed.
    * - R9
      - major
      - Clock gating in idle starved the trim_en and reset synchronisers.

@@ -30,9 +30,9 @@ line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every miss is on the
 
 | row | limit | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|---|
-| residual \|Iup-Idn\| after trim at 0.9 V, at the pump pin | <= 1.0 % | 0.87 % | 1.02 % | 1.38 % | macro |
-| residual under mismatch, mean + 3 sigma (16 seeds) | <= 1.5 % | 3.83 % | | | macro, samples |
-| residual, stretch | <= 0.5 % | 0.87 % | | | macro |
+| residual \|Iup-Idn\| after trim at 0.9 V, read once settled in test mode | <= 1.0 % | 0.18 % | 0.20 % | 0.62 % | macro |
+| residual under mismatch, mean + 3 sigma (16 seeds) | <= 1.5 % | 4.02 % | | | macro, samples |
+| residual, stretch | <= 0.5 % | 0.18 % | | | macro |
 | mismatch 0.50 to 1.05 V at 1.62 V, worst of -20 and 110 C | <= 2 % | 0.82 % | 0.81 % | 0.83 % | compliance |
 | each current 0.50 to 1.05 V against 0.9 V | within 5 % | 0.13 % | 0.23 % | 0.11 % | compliance |
 | mismatch 0.40 to 1.20 V, stretch | <= 2 % | 1.65 % | 2.16 % | 1.35 % | compliance |
@@ -42,9 +42,9 @@ line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every miss is on the
 | trim reach from mid-code | >= 12 % | 15.4 % | 13.3 % | 15.5 % | codesweep |
 | untrimmed \|Iup-Idn\| at code 32, reported | | 1.80 % | 1.12 % | 1.87 % | codesweep |
 | trim_en to done | <= 160 cycles | 135.3 | 135.3 | 135.3 | macro |
-| trimmed code against the DC best code | within 1 | 1 (28 / 29) | 1 (29 / 30) | 2 (27 / 29) | macro |
+| trimmed code against the best code of a settled sweep of the same pump | within 1 | 0 (28 / 28) | 1 (29 / 30) | 1 (27 / 28) | macro |
 | charge against phase error, deviation from a line | <= 3 % | 3.23 % | 2.68 % | 3.83 % | linearity |
-| supply current, normal mode (with 20 uA for the logic) | <= 200 uA | 177 uA | | | macro |
+| supply current, normal mode (with 20 uA for the logic) | <= 200 uA | 178 uA | | | macro |
 | supply current, trim (with 20 uA for the logic) | <= 450 uA | 294 uA | | | macro |
 | buffer phase margin, worse of two loads | >= 60 deg | 85.9 deg | 98.3 deg | 73.7 deg | buffer |
 | model against transistors | <= 0.3 % | not built | | | |
@@ -52,11 +52,14 @@ line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every miss is on the
 | outputs unknown after reset (Icarus) | 0 | 0 | | | reset |
 | flow violations, setup and hold slack | 0, >= 0, >= 0 | not run | | | |
 
-Every figure above is from the schematic, since no block is drawn yet. All come from one
-`make test` on a clean clone of the commit "Macro bench reads the residual at the pump pin, not
-through the loop filter" (2026-12-21), whose `signoff run signoff/cptrim.toml` ran the bench
-named in the last column at each corner; `signoff sim signoff/cptrim.toml BENCH --corner CORNER`
-reruns one of them. Rows that are missed or not built are in `signoff/pending` with their
+Every figure above is from the schematic, since no block is drawn yet. The macro rows come from
+`signoff sim signoff/cptrim.toml macro --samples 0`, and the 16 seeds from `signoff sim
+signoff/cptrim.toml macro --corner tt`, on the commit "Macro bench reads the residual once two
+successive reads agree within 1 nA" (2026-12-21). The others
+come from one `make test` on a clean clone of the commit "Macro bench reads the residual at the
+pump pin, not through the loop filter" (2026-12-21), whose `signoff run signoff/cptrim.toml`
+ran the bench named in the last column at each corner; `signoff sim signoff/cptrim.toml BENCH
+--corner CORNER` reruns one of them. Rows that are missed or not built are in `signoff/pending` with their
 reasons. The blocks' own budgets and the review's covering runs
 are rows of `signoff/blocks.toml`, and `doc/design_review.rst` gives their figures.
 
@@ -70,6 +73,59 @@ are rows of `signoff/blocks.toml`, and `doc/design_review.rst` gives their figur
 `make test` needs ngspice 45 with its Icarus co-simulation library, Icarus Verilog, tclsh,
 `signoff` and the sky130A PDK under `$PDK_ROOT`. `.ci/run` checks for them and calls
 `make test`.
+
+## Run time
+
+CI runs every bench at its corners, samples and faults, one ngspice run a core, and must stay
+within 150 CPU minutes, since a machine may have only 2 cores. `.ci/run` prints the wall and CPU
+minutes of each configuration's `signoff run` and of the whole run at its end.
+
+The table gives one run of each bench at tt, timed with `/usr/bin/time signoff sim CONFIG BENCH
+--corner tt --samples 0` on an 8-core machine that other jobs shared (2026-12-21), and the runs
+that a CI makes of it. Two such runs of the macro took 5.8 and 7.2 CPU minutes, so a figure can
+move by a fifth with the machine's load.
+
+| bench | configuration | runs in a CI | CPU minutes a run | CPU minutes in a CI |
+|---|---|---|---|---|
+| macro | cptrim | 19: 3 corners and 16 samples | 5.8 | 110 |
+| linearity | cptrim | 3 | 3.8 | 11.5 |
+| charge | blocks | 3 | 3.3 | 10.0 |
+| comparator | blocks | 3 | 1.2 | 3.6 |
+| compliance | cptrim | 3, each at -20 and 110 C | 1.1 | 3.2 |
+| codesweep | cptrim | 19: 3 corners and 16 samples | 0.14 | 2.7 |
+| forced | blocks | 3 | 0.72 | 2.1 |
+| pfd | blocks | 3 | 0.67 | 2.0 |
+| precharge | blocks | 3 | 0.17 | 0.5 |
+| buffer | cptrim | 6: 3 corners and the fault miller_tenth | 0.05 | 0.3 |
+| reset | cptrim | 1 | 0.02 | 0.02 |
+| total | | | | 146 |
+
+This sum of single runs is a floor. When eight runs share the machine, each takes more CPU
+time than it does alone: the macro's 17 runs at tt (the corner and its 16 samples) took
+139 CPU minutes together, 8.2 a run. At that rate the whole CI would take about 210 CPU
+minutes.
+
+The macro run took 14.5 CPU minutes at tt before the present bench. The steps below were each
+timed at tt and checked against the same run at ten times tighter tolerances (reltol 1e-4,
+abstol 1e-13, vntol 1e-7, chgtol 1e-15, 25 ps largest step, trtol 1), which took 61 CPU
+minutes. They ran side by side with other jobs, so compare their Newton iterations rather than
+their minutes. Until the last row the residual is read 450 ns into test mode.
+
+| step | iterations | CPU minutes | trimmed code | supply, trim and normal | residual |
+|---|---|---|---|---|---|
+| first bench, with the second core | 168,658 | 14.5 | 28 | 294.0, 177.0 uA | 0.87 %, read 190 ns into test mode |
+| second core taken out | 167,192 | 11.1 | 28 | 294.0, 177.0 uA | 0.87 % |
+| present deck: 216 clocked cycles, test mode with the clocks stopped, code sweep | 202,847 | 12.3 | 28 | 294.0, 177.9 uA | 0.129 % |
+| KLU solver | 203,097 | 9.5 | 28 | 294.0, 177.9 uA | 0.129 % |
+| xtrtol 2 until done, 7 after it | 158,665 | 7.5 | 28 | 294.4, 178.2 uA | 0.128 % |
+| ten times tighter | 1,023,567 | 61 | 28 | 293.4, 177.6 uA | 0.129 % |
+| residual read once settled, 1350 ns into test mode | 165,994 | 6.8 | 28 | 294.4, 178.2 uA | 0.179 % |
+
+The present deck is longer than the first bench's because it runs the plan's 210 cycles for the
+rebuilt logic, whose done comes about 151 cycles after trim_en. A larger step limit (1 ns) and
+Gear integration each added iterations, and xtrtol 3 or more moved the trimmed code
+(doc/failures.md). The deck saves only the nodes that its figures read: saving every node took
+the same iterations and twice the memory (1.2 GB).
 
 ## Layout of the repository
 

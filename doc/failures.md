@@ -121,8 +121,44 @@ Fix: the bench runs at reltol 1e-4 with the time step held to 20 ps.
 ## Whole macro
 
 - The first macro run read the copy's code sweep 25 ns a code, and its best code came out one to
-  two codes high, because a code step of the pump settles with a 25 ns time constant. Fix: the
-  copy sweeps codes 16 to 47 at 50 ns a code, and the measure fails if the best lies at the edge.
+  two codes high, because a code step of the pump settles with a 25 ns time constant. The copy
+  then swept 50 ns a code and read each code 48 ns after its step, which still read every code
+  low. At tt it named 29, while the DC sweep of the same pump gives -0.19 % at 28 and +0.31 % at
+  29. The copy was also a second core, an independent mismatch draw, so under mismatch it did
+  not answer for the pump that was trimmed. Fix: the copy is gone. After the residual, with the
+  clocks stopped, the bench forces one code at a time on the macro's own main pump through
+  code_frc and code_in, reads each code 100 ns after its step, and walks from the trimmed code to
+  the sign change of the pin current.
+- The residual was read 190 ns after the change to test mode, before the pump had settled. With
+  code 28 forced from reset the pin read -0.27 % 200 ns into test mode and -0.19 % 400 ns in,
+  against -0.189 % at DC. Fix: the clocks stop when test mode starts, and the residual is read
+  no earlier than 450 ns in (see below for the later reads after a trim). The blocks bench
+  `forced` holds the 450 ns read, and a read 100 ns after a one-code step, within 0.05 % of
+  20 uA of the operating point at that code (0.013 %, 0.037 % and 0.010 % at tt, ss_cold and
+  ff_hot).
+- The code sweep's first step raised code_frc together with code_in. In one mismatch sample at
+  tt the logic saw code_frc first and forced code 0 for an instant ("code forced to 0" in the
+  log) before the new code arrived. Fix: code_in is preset to the trimmed code 2 ns before
+  code_frc rises, so the pins hold that code whichever input arrives first.
+- After a trim the first cut's residual does not settle at 450 ns into test mode. At tt, code 28
+  read -0.192 % at 250 ns, -0.126 % at 550 ns, and came back to -0.181 % only at 1450 ns, against
+  -0.189 % at DC. Without raised drive after done the bias lines recover over microseconds
+  (changes review C3). Under one mismatch draw (seed 3, tt) the code sweep's first reads still
+  carried 0.09 % of this drift: 28 read -0.197 % and 29 +0.295 %, where the DC sweep of the same
+  run gives -0.288 % and +0.205 %, so the sweep named 28 instead of 29. Fix: the residual is read
+  every 100 ns from 250 ns into test mode until two successive steps move it by 1 nA (0.005 % of
+  20 uA) or less, at most 2.5 us in, and the code sweep starts from there. The first cut then
+  settles 1350 ns, 950 ns and 1450 ns into test mode at tt, ss_cold and ff_hot. In the same two
+  runs the residual and every sweep read lie within 0.033 % of the DC sweep, and the sweep names
+  the DC best code (28 at tt, 29 for seed 3).
+- A DC sweep of the macro's pump after the transient, in the same run, would keep its mismatch
+  draw, but the co-simulated logic does not survive a second analysis. Icarus reports that the
+  VVP simulation has already run, d_cosim warns of mismatched input counts (11/0) and holds its
+  outputs low, and signoff voids a run on that message. The logic is not evaluated at an
+  operating point either: code_frc with a code on code_in gave code 0. Fix: the code sweep is a
+  static phase of the same transient, paused and resumed with `stop` and `resume`, which keeps
+  the co-simulator running. The `forced` bench takes its DC reference from the transient's own
+  operating point, where bench switches hold the code pins.
 - Off trim bits went to ground, so their drains swung 1.45 V at every code change and kicked vbp.
   Fix: off bits go to a node that a small cascode holds near the source node.
 - The replica was parked during precharge and started its 16 pulses from a cold state; the first
@@ -145,3 +181,15 @@ Fix: the bench runs at reltol 1e-4 with the time step held to 20 ps.
   where the pump's own pin current is 0.87 %, 1.02 % and 1.38 %, so the residual row is missed. The 0.23 % drift taken as R5's covering figure was mostly this
   decay. Fix: an ammeter at the macro's cpout pin; the pump's own current then moves 0.03 % at tt
   between the two reads.
+- `set xtrtol=7` in the macro bench moved the trimmed code at tt from 28 to 25: bit 2 at trial
+  code 28 came out the other way. xtrtol 3 gave 29 (bit 0 at trial code 29) and 4 gave 27, while
+  2 gave 28, the same as the default (trtol held at 1) and as a run at ten times tighter
+  tolerances (reltol 1e-4, abstol 1e-13, vntol 1e-7, chgtol 1e-15, a 25 ps largest step). The
+  replica's signal at the last trial codes is a fraction of an LSB, and a looser truncation-error
+  control moves it by that much. Fix: the macro bench holds xtrtol at 2 until done and raises it
+  to 7 only after done, where no replica charge is integrated. The supply currents then read
+  1.0 uA and 0.6 uA above the tight run, and the residual and code sweep within 0.001 % of it.
+- A shorter settling time in the linearity and charge benches (1.5 cycles instead of 3.5, and
+  70 ns instead of 140 ns) was tried to save time: the INL moved from 3.23 % to 3.43 % and the
+  switching charge from 2.53 fC to 2.75 fC at tt, so neither is settled that early and both
+  benches keep their settling times.

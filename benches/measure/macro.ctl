@@ -132,7 +132,7 @@ while steps < sweep_steps
     alter vcin$bit dc = $&level
     let rest = floor(rest/2)
   end
-  let read_start = read_end + sweep_step - 10n
+  let read_start = read_end + sweep_step - residual_window
   let read_end = read_end + sweep_step
   delete all
   stop when time > $&read_end

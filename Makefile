@@ -38,10 +38,12 @@ build/extracted/cp_core_merged.spice: build/layout/cp_core.gds scripts/merge_ext
 flow:
 	tclsh flow/flow.tcl
 
+# Each configuration's wall and CPU seconds go to build/signoff-times.txt; .ci/run prints them.
 signoff: rtl layout extracted
+	@: > build/signoff-times.txt
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
-	  signoff run $$config || exit 1; \
+	  /usr/bin/time -a -o build/signoff-times.txt -f "$$config %e %U %S" signoff run $$config || exit 1; \
 	done
 
 test-rtl:

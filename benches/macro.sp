@@ -4,26 +4,37 @@
 .include ../ip/ctrl.sp
 
 .param period=10n
-.param trim_start=103.7n
-.param logic_ua=20
 
-* The clocks stop after clock_cycles, and test mode starts 4 ns later. The supply is read over
-* the last four cycles of normal mode, once the raised bias drive has ended. The residual is read
+* The pump is held in test mode with the clocks stopped for the first start_settle, once its
+* steering gates have been set by three edges of tm_up and tm_dn, so that the bias lines settle
+* from power-up in a static circuit. Normal mode and the clocks then start, reset is released
+* and trim_en rises.
+.param start_settle=2u
+.param trim_start={start_settle + 103.7n}
+
+* The logic's supply current is the flow bench's estimate at typical (flow.idd_normal_ua and
+* flow.idd_trim_ua, activity set by hand in flow/flow.tcl); the logic is simulated as RTL.
+.param logic_normal_ua=22.6
+.param logic_trim_ua=144.1
+
+* The clocks stop clock_cycles after start_settle, and test mode starts 4 ns later. The supply is
+* read over the last four cycles of normal mode, once the main pump has settled after done. The residual is read
 * every residual_step from 250 ns into test mode until two successive reads move by no more than
 * settle_current, so the earliest settled read is 450 ns in. The code sweep then steps the
 * forced code one code at a time from the trimmed code, reading each code sweep_step after its
 * step.
-.param clock_cycles=216
-.param test_start={clock_cycles*period}
+.param clock_cycles=217
+.param test_start={start_settle + clock_cycles*period}
 .csparam period={period}
 .csparam trim_start={trim_start}
 .csparam test_start={test_start}
-.csparam logic_ua={logic_ua}
+.csparam logic_normal_ua={logic_normal_ua}
+.csparam logic_trim_ua={logic_trim_ua}
 .csparam supply={vdd}
-.csparam trim_window_start=300n
-.csparam trim_window_end=1300n
-.csparam normal_start={1n + (clock_cycles - 5)*period}
-.csparam normal_end={1n + (clock_cycles - 1)*period}
+.csparam trim_window_start={start_settle + 400n}
+.csparam trim_window_end={start_settle + 1400n}
+.csparam normal_start={start_settle + 1n + (clock_cycles - 5)*period}
+.csparam normal_end={start_settle + 1n + (clock_cycles - 1)*period}
 .csparam residual_first={test_start + 250n}
 .csparam residual_step=100n
 .csparam residual_window=10n
@@ -43,19 +54,20 @@ xdut vdd 0 ibias ref fb rst_n trim_en code_frc code_in0 code_in1 code_in2 code_i
 vpin cpout_pin cpout 0
 
 * reference, 1 kohm and 100 ps edges, stopping after the last normal-mode cycle
-vref ref_source 0 pulse(0 {vdd} 1n 100p 100p 4.9n {period} {clock_cycles})
+vref ref_source 0 pulse(0 {vdd} {start_settle + 1n} 100p 100p 4.9n {period} {clock_cycles})
 rref ref_source ref 1k
 
 * feedback 30 ps late and slipping 0.2 ps a cycle, as a PLL off lock would be
-vfb fb_source 0 pulse(0 {vdd} 1.03n 100p 100p 4.9n {period + 0.2p} {clock_cycles})
+vfb fb_source 0 pulse(0 {vdd} {start_settle + 1.03n} 100p 100p 4.9n {period + 0.2p} {clock_cycles})
 rfb fb_source fb 1k
 
 * reset, trim request, test mode
-vrst rst_source 0 pwl(0 0 50n 0 50.1n {vdd})
+vrst rst_source 0 pwl(0 0 {start_settle + 50n} 0 {start_settle + 50.1n} {vdd})
 rrst rst_source rst_n 1k
 vtrim trim_source 0 pwl(0 0 {trim_start} 0 {trim_start + 100p} {vdd})
 rtrim trim_source trim_en 1k
-vtm tm_source 0 pwl(0 0 {test_start} 0 {test_start + 100p} {vdd})
+vtm tm_source 0 pwl(0 0 5n 0 5.1n {vdd} 7n {vdd} 7.1n 0 20n 0 20.1n {vdd} {start_settle - 4n} {vdd}
++ {start_settle - 3.9n} 0 {test_start} 0 {test_start + 100p} {vdd})
 rtmu tm_source tm_up 1k
 rtmd tm_source tm_dn 1k
 

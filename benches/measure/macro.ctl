@@ -21,21 +21,21 @@ end
 let trim_cycles = (done_at - trim_start)/period
 
 * Check the windows against done: the supply window must lie inside the search, and the
-* normal-mode window after the raised bias drive, which runs 40 cycles past done.
+* normal-mode window at least 40 cycles past done, once the main pump has settled.
 if done_at < trim_window_end
   echo "macro: done rose before the trim supply window ends"
   quit 1
 end
 if done_at + 41*period > normal_start
-  echo "macro: the raised bias drive may still be on in the normal-mode window"
+  echo "macro: the normal-mode window starts less than 40 cycles after done"
   quit 1
 end
 
-* supply current; the logic's share is its budget
+* supply current, with the logic's estimated share
 meas tran idd_trim_a avg i(vdd) from=$&trim_window_start to=$&trim_window_end
 meas tran idd_normal_a avg i(vdd) from=$&normal_start to=$&normal_end
-let idd_trim_ua = -idd_trim_a*1e6 + logic_ua
-let idd_normal_ua = -idd_normal_a*1e6 + logic_ua
+let idd_trim_ua = -idd_trim_a*1e6 + logic_trim_ua
+let idd_normal_ua = -idd_normal_a*1e6 + logic_normal_ua
 
 * trimmed code from the pins, just before test mode
 let code_at = test_start - 5n

@@ -1,7 +1,7 @@
 * Trimmed code below the best code, with the pin current rising with code
 * expect trim_cycles 139.635
-* expect idd_trim_ua 294
-* expect idd_normal_ua 177
+* expect idd_trim_ua 418.1
+* expect idd_normal_ua 179.6
 * expect residual_pct 1.65
 * expect residual_drift_pct 0.0025
 * expect residual_settled_ns 650
@@ -18,7 +18,8 @@
 .csparam period=10n
 .csparam trim_start=103.7n
 .csparam test_start=2160n
-.csparam logic_ua=20
+.csparam logic_normal_ua=22.6
+.csparam logic_trim_ua=144.1
 .csparam supply=1.8
 .csparam trim_window_start=300n
 .csparam trim_window_end=1300n

@@ -4,7 +4,8 @@
 .csparam period=10n
 .csparam trim_start=103.7n
 .csparam test_start=2160n
-.csparam logic_ua=20
+.csparam logic_normal_ua=20
+.csparam logic_trim_ua=20
 .csparam supply=1.8
 .csparam trim_window_start=300n
 .csparam trim_window_end=1300n

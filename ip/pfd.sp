@@ -179,36 +179,40 @@ XMsense_off sense trim vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=
 Xsense1 sense sense_b vdd vss pfd_inv ; small load on sense
 Xsense2 sense_b sense_buf vdd vss pfd_inv wn=0.84 wp=1.68 ; drives the reset gate
 
-* invert the test and enable inputs
+* invert the test inputs
 Xtm_up_b tm_up tm_up_b vdd vss pfd_inv ; minimum, static
 Xtm_dn_b tm_dn tm_dn_b vdd vss pfd_inv ; minimum, static
 
 * gate and drive the outputs
-* Every line has the same three stages: a nand or nor that forms the pulse, a nand that gates it
-* with its pump's enable, and an inverter. The true line of each pair comes through a nand and
-* the complement through a nor of equal drive, so every pair crosses high and the NMOS steering
-* switches make before they break. The two latch outputs that start a pair are a gate delay
-* apart, about 75 ps; while both switches of a pair conduct, the up and down sides share their
-* current differently, 2.5 fC a trim pulse at that overlap. The output inverters are skewed (slow
-* rise, fast fall) to cut the overlap to 20 to 30 ps, where it costs under 0.1 fC.
-* A parked pump gets both lines of each pair low.
+* Every line has four stages: a nand or nor that forms the pulse from one of the flop's two latch
+* outputs, a cross-coupled nand pair, a nand that gates it with its pump's enable, and an
+* inverter. The two latch outputs are a gate delay apart, about 75 ps, and first gave each pair
+* that long an overlap, with both steering switches on, at one edge and 5 ps at the other; the
+* up and down sides share their current differently while both switches conduct, 2.5 fC a trim
+* pulse at 100 ps. The cross-coupled pair lets each line fall only after its partner has risen,
+* so both edges of every pair overlap by one nand delay whichever latch output comes first, and
+* the switches make before they break. A parked pump gets both lines of each pair low.
 Xen_rep_b en_rep en_rep_b vdd vss pfd_inv ; minimum, static; the main pump runs while the replica is parked
 
 * drive up and upb
 Xup_nand pb_up tm_up_b up_x vdd vss pfd_nand2 wn=1.68 wp=1.68 ; equal drive to the nor
 Xupb_nor p_up tm_up upb_x vdd vss pfd_nor2 wn=0.84 wp=3.36 ; equal drive to the nand
-Xup_en up_x en_rep_b up_y vdd vss pfd_nand2 wn=2.4 wp=2.4 ; same load on the gate as dn_en
-Xupb_en upb_x en_rep_b upb_y vdd vss pfd_nand2 wn=2.4 wp=2.4 ; same load on the gate as dnb_en
-Xup_out up_y up vdd vss pfd_inv wn=2.1 wp=1.5 ; 60 fF bootstrap in series with its gate
-Xupb_out upb_y upb vdd vss pfd_inv wn=2.1 wp=1.5 ; 60 fF bootstrap in series with its gate
+Xup_pair upb_g upb_x up_g vdd vss pfd_nand2 wn=1.68 wp=1.68 ; partner first, for the overlap
+Xupb_pair up_g up_x upb_g vdd vss pfd_nand2 wn=1.68 wp=1.68 ; partner first, for the overlap
+Xup_en up_g en_rep_b up_y vdd vss pfd_nand2 wn=2.4 wp=2.4 ; same load on the gate as dn_en
+Xupb_en upb_g en_rep_b upb_y vdd vss pfd_nand2 wn=2.4 wp=2.4 ; same load on the gate as dnb_en
+Xup_out up_y up vdd vss pfd_inv wn=3.0 wp=2.4 ; 60 fF bootstrap in series with its gate
+Xupb_out upb_y upb vdd vss pfd_inv wn=3.0 wp=2.4 ; 60 fF bootstrap in series with its gate
 
 * drive dn and dnb
 Xdn_nand pb_dn tm_dn_b dn_x vdd vss pfd_nand2 wn=1.68 wp=1.68 ; same gate as up
 Xdnb_nor p_dn tm_dn dnb_x vdd vss pfd_nor2 wn=0.84 wp=3.36 ; same gate as upb
-Xdn_en dn_x en_rep_b dn_y vdd vss pfd_nand2 wn=2.4 wp=2.4 ; copy of up_en
-Xdnb_en dnb_x en_rep_b dnb_y vdd vss pfd_nand2 wn=2.4 wp=2.4 ; copy of upb_en
-Xdn_out dn_y dn vdd vss pfd_inv wn=2.1 wp=1.5 ; copy of up_out
-Xdnb_out dnb_y dnb vdd vss pfd_inv wn=2.1 wp=1.5 ; copy of upb_out
+Xdn_pair dnb_g dnb_x dn_g vdd vss pfd_nand2 wn=1.68 wp=1.68 ; copy of up_pair
+Xdnb_pair dn_g dn_x dnb_g vdd vss pfd_nand2 wn=1.68 wp=1.68 ; copy of upb_pair
+Xdn_en dn_g en_rep_b dn_y vdd vss pfd_nand2 wn=2.4 wp=2.4 ; copy of up_en
+Xdnb_en dnb_g en_rep_b dnb_y vdd vss pfd_nand2 wn=2.4 wp=2.4 ; copy of upb_en
+Xdn_out dn_y dn vdd vss pfd_inv wn=3.0 wp=2.4 ; copy of up_out
+Xdnb_out dnb_y dnb vdd vss pfd_inv wn=3.0 wp=2.4 ; copy of upb_out
 
 * drive the replica, crosswise
 * The replica gates are one and a half times the main sizes, because their mismatch reads
@@ -216,15 +220,19 @@ Xdnb_out dnb_y dnb vdd vss pfd_inv wn=2.1 wp=1.5 ; copy of upb_out
 * the same gate as the main pump's.
 Xrup_nand pb_dn vdd rup_x vdd vss pfd_nand2 wn=2.52 wp=2.52 ; equal drive to the nor
 Xrupb_nor p_dn vss rupb_x vdd vss pfd_nor2 wn=1.26 wp=5.04 ; equal drive to the nand
-Xrup_en rup_x en_rep rup_y vdd vss pfd_nand2 wn=3.6 wp=3.6 ; same load on the gate as rdn_en
-Xrupb_en rupb_x en_rep rupb_y vdd vss pfd_nand2 wn=3.6 wp=3.6 ; same load on the gate as rdnb_en
-Xrup_out rup_y rup vdd vss pfd_inv wn=3.15 wp=2.25 ; bootstrap of the replica's up switch
-Xrupb_out rupb_y rupb vdd vss pfd_inv wn=3.15 wp=2.25 ; bootstrap of the replica's up dump switch
+Xrup_pair rupb_g rupb_x rup_g vdd vss pfd_nand2 wn=2.52 wp=2.52 ; partner first, for the overlap
+Xrupb_pair rup_g rup_x rupb_g vdd vss pfd_nand2 wn=2.52 wp=2.52 ; partner first, for the overlap
+Xrup_en rup_g en_rep rup_y vdd vss pfd_nand2 wn=3.6 wp=3.6 ; same load on the gate as rdn_en
+Xrupb_en rupb_g en_rep rupb_y vdd vss pfd_nand2 wn=3.6 wp=3.6 ; same load on the gate as rdnb_en
+Xrup_out rup_y rup vdd vss pfd_inv wn=4.8 wp=3.3 ; bootstrap of the replica's up switch
+Xrupb_out rupb_y rupb vdd vss pfd_inv wn=4.8 wp=3.3 ; bootstrap of the replica's up dump switch
 Xrdn_nand pb_up vdd rdn_x vdd vss pfd_nand2 wn=2.52 wp=2.52 ; same gate as rup
 Xrdnb_nor p_up vss rdnb_x vdd vss pfd_nor2 wn=1.26 wp=5.04 ; same gate as rupb
-Xrdn_en rdn_x en_rep rdn_y vdd vss pfd_nand2 wn=3.6 wp=3.6 ; copy of rup_en
-Xrdnb_en rdnb_x en_rep rdnb_y vdd vss pfd_nand2 wn=3.6 wp=3.6 ; copy of rupb_en
-Xrdn_out rdn_y rdn vdd vss pfd_inv wn=3.15 wp=2.25 ; copy of rup_out
-Xrdnb_out rdnb_y rdnb vdd vss pfd_inv wn=3.15 wp=2.25 ; copy of rupb_out
+Xrdn_pair rdnb_g rdnb_x rdn_g vdd vss pfd_nand2 wn=2.52 wp=2.52 ; copy of rup_pair
+Xrdnb_pair rdn_g rdn_x rdnb_g vdd vss pfd_nand2 wn=2.52 wp=2.52 ; copy of rupb_pair
+Xrdn_en rdn_g en_rep rdn_y vdd vss pfd_nand2 wn=3.6 wp=3.6 ; copy of rup_en
+Xrdnb_en rdnb_g en_rep rdnb_y vdd vss pfd_nand2 wn=3.6 wp=3.6 ; copy of rupb_en
+Xrdn_out rdn_y rdn vdd vss pfd_inv wn=4.8 wp=3.3 ; copy of rup_out
+Xrdnb_out rdnb_y rdnb vdd vss pfd_inv wn=4.8 wp=3.3 ; copy of rupb_out
 
 .ends pfd

@@ -109,7 +109,7 @@ set splits {xsfix 4}
 set rows {
     p  {xcu xcoff xpksp xpkbo xdtp xiep xifp xib0p xib1p xib2p xib3p xib4p xib5p xihp}
     n^ {xsuo xduo xsud xdud xcbuo xcbud xrbuo xrbud xkuo xkud}
-    n  {xcd xsdo xddo xsdd xddd xcbdo xcbdd xrbdo xrbdd xkdo xkdd}
+    n  {xcd xsdo xsdd xddo xddd xcbdo xcbdd xrbdo xrbdd xkdo xkdd}
     n  {xnksn xdtn xoffen xien xifn xib0n xib1n xib2n xib3n xib4n xib5n xihn}
     n  {xfbs xfbd xfbg xft xfia xfib xfs xfmn xfzn}
     p  {xfla xflb xfo xfoff xfmp xfzp}

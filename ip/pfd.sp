@@ -180,8 +180,10 @@ Xsense1 sense sense_b vdd vss pfd_inv ; small load on sense
 Xsense2 sense_b sense_buf vdd vss pfd_inv wn=0.84 wp=1.68 ; drives the reset gate
 
 * invert the test inputs
-Xtm_up_b tm_up tm_up_b vdd vss pfd_inv ; minimum, static
-Xtm_dn_b tm_dn tm_dn_b vdd vss pfd_inv ; minimum, static
+Xtm_up_b tm_up en_rep tm_up_b vdd vss pfd_nor2 ; minimum, static; also stops the main chain while parked
+Xtm_up_x tm_up_b tm_up_x vdd vss pfd_inv ; minimum, static
+Xtm_dn_b tm_dn en_rep tm_dn_b vdd vss pfd_nor2 ; minimum, static; also stops the main chain while parked
+Xtm_dn_x tm_dn_b tm_dn_x vdd vss pfd_inv ; minimum, static
 
 * gate and drive the outputs
 * Every line has four stages: a nand or nor that forms the pulse from one of the flop's two latch
@@ -196,7 +198,7 @@ Xen_rep_b en_rep en_rep_b vdd vss pfd_inv ; minimum, static; the main pump runs 
 
 * drive up and upb
 Xup_nand pb_up tm_up_b up_x vdd vss pfd_nand2 wn=1.68 wp=1.68 ; equal drive to the nor
-Xupb_nor p_up tm_up upb_x vdd vss pfd_nor2 wn=0.84 wp=3.36 ; equal drive to the nand
+Xupb_nor p_up tm_up_x upb_x vdd vss pfd_nor2 wn=0.84 wp=3.36 ; equal drive to the nand
 Xup_pair upb_g upb_x up_g vdd vss pfd_nand2 wn=1.68 wp=1.68 ; partner first, for the overlap
 Xupb_pair up_g up_x upb_g vdd vss pfd_nand2 wn=1.68 wp=1.68 ; partner first, for the overlap
 Xup_en up_g en_rep_b up_y vdd vss pfd_nand2 wn=2.4 wp=2.4 ; same load on the gate as dn_en
@@ -206,7 +208,7 @@ Xupb_out upb_y upb vdd vss pfd_inv wn=3.0 wp=2.4 ; 60 fF bootstrap in series wit
 
 * drive dn and dnb
 Xdn_nand pb_dn tm_dn_b dn_x vdd vss pfd_nand2 wn=1.68 wp=1.68 ; same gate as up
-Xdnb_nor p_dn tm_dn dnb_x vdd vss pfd_nor2 wn=0.84 wp=3.36 ; same gate as upb
+Xdnb_nor p_dn tm_dn_x dnb_x vdd vss pfd_nor2 wn=0.84 wp=3.36 ; same gate as upb
 Xdn_pair dnb_g dnb_x dn_g vdd vss pfd_nand2 wn=1.68 wp=1.68 ; copy of up_pair
 Xdnb_pair dn_g dn_x dnb_g vdd vss pfd_nand2 wn=1.68 wp=1.68 ; copy of upb_pair
 Xdn_en dn_g en_rep_b dn_y vdd vss pfd_nand2 wn=2.4 wp=2.4 ; copy of up_en
@@ -218,16 +220,16 @@ Xdnb_out dnb_y dnb vdd vss pfd_inv wn=3.0 wp=2.4 ; copy of upb_out
 * The replica gates are one and a half times the main sizes, because their mismatch reads
 * as pump mismatch during trim. Tie-offs stand in for the test inputs, so every stage sees
 * the same gate as the main pump's.
-Xrup_nand pb_dn vdd rup_x vdd vss pfd_nand2 wn=2.52 wp=2.52 ; equal drive to the nor
-Xrupb_nor p_dn vss rupb_x vdd vss pfd_nor2 wn=1.26 wp=5.04 ; equal drive to the nand
+Xrup_nand pb_dn en_rep rup_x vdd vss pfd_nand2 wn=2.52 wp=2.52 ; equal drive to the nor
+Xrupb_nor p_dn en_rep_b rupb_x vdd vss pfd_nor2 wn=1.26 wp=5.04 ; equal drive to the nand
 Xrup_pair rupb_g rupb_x rup_g vdd vss pfd_nand2 wn=2.52 wp=2.52 ; partner first, for the overlap
 Xrupb_pair rup_g rup_x rupb_g vdd vss pfd_nand2 wn=2.52 wp=2.52 ; partner first, for the overlap
 Xrup_en rup_g en_rep rup_y vdd vss pfd_nand2 wn=3.6 wp=3.6 ; same load on the gate as rdn_en
 Xrupb_en rupb_g en_rep rupb_y vdd vss pfd_nand2 wn=3.6 wp=3.6 ; same load on the gate as rdnb_en
 Xrup_out rup_y rup vdd vss pfd_inv wn=4.8 wp=3.3 ; bootstrap of the replica's up switch
 Xrupb_out rupb_y rupb vdd vss pfd_inv wn=4.8 wp=3.3 ; bootstrap of the replica's up dump switch
-Xrdn_nand pb_up vdd rdn_x vdd vss pfd_nand2 wn=2.52 wp=2.52 ; same gate as rup
-Xrdnb_nor p_up vss rdnb_x vdd vss pfd_nor2 wn=1.26 wp=5.04 ; same gate as rupb
+Xrdn_nand pb_up en_rep rdn_x vdd vss pfd_nand2 wn=2.52 wp=2.52 ; same gate as rup
+Xrdnb_nor p_up en_rep_b rdnb_x vdd vss pfd_nor2 wn=1.26 wp=5.04 ; same gate as rupb
 Xrdn_pair rdnb_g rdnb_x rdn_g vdd vss pfd_nand2 wn=2.52 wp=2.52 ; copy of rup_pair
 Xrdnb_pair rdn_g rdn_x rdnb_g vdd vss pfd_nand2 wn=2.52 wp=2.52 ; copy of rupb_pair
 Xrdn_en rdn_g en_rep rdn_y vdd vss pfd_nand2 wn=3.6 wp=3.6 ; copy of rup_en

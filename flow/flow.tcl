@@ -125,13 +125,20 @@ proc report_timing {path} {
 # Activities are set by hand. In normal mode every input is static and the clock gate is shut,
 # so only the synchronisers and the gate see the clock. During trim the gate is open, the
 # wake and integrate counter toggles as a binary down-counter, and the other search registers
-# and cmp change about once in a bit's 20 cycles.
+# and cmp change about once in a bit's 20 cycles. The decision gates open one cycle in 20.
 proc report_modes {normal_path trim_path} {
     set gate [get_pins search_gate.gate_cell/GATE]
+    set decide_gate [get_pins decide_gate.gate_cell/GATE]
+    set hold_gate [get_pins hold_gate.gate_cell/GATE]
+    if {[llength $decide_gate] != 1 || [llength $hold_gate] != 1} {
+        error "the decision clock gates are missing from the netlist"
+    }
 
     set_power_activity -input -activity 0 -duty 0
     set_power_activity -input_ports [get_ports rst_n] -activity 0 -duty 1
     set_power_activity -pins $gate -activity 0 -duty 0
+    set_power_activity -pins $decide_gate -activity 0 -duty 0
+    set_power_activity -pins $hold_gate -activity 0 -duty 0
     sta::redirect_string_begin
     report_power -digits 6
     write_report $normal_path [sta::redirect_string_end]
@@ -139,6 +146,8 @@ proc report_modes {normal_path trim_path} {
     set_power_activity -input_ports [get_ports trim_en] -activity 0 -duty 1
     set_power_activity -input_ports [get_ports cmp] -activity 0.05 -duty 0.5
     set_power_activity -pins $gate -activity 0 -duty 1
+    set_power_activity -pins $decide_gate -activity 0.1 -duty 0.05
+    set_power_activity -pins $hold_gate -activity 0.1 -duty 0.05
     set counter_bits 0
     foreach pin [get_pins */Q] {
         set name [get_full_name $pin]

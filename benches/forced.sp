@@ -1,23 +1,29 @@
-* Whole macro with a code forced from reset: test-mode reads against the DC value of that code
+* Whole macro with a code forced from reset: test-mode reads against the settled value of that code
 
 .include ../ip/cptrim.sp
 .include ../ip/ctrl.sp
 
-* The operating point at 0 s is the DC reference: test mode is on and bench switches hold the
-* code pins, since the co-simulated logic has not run yet and its outputs sit low, as in normal
-* mode. From 2 ns the logic holds the forced code and the clocks run for clock_cycles. Test mode
-* then starts again with the clocks stopped, and the residual is read 250 ns and 450 ns in,
-* the macro bench's earliest settled read. The code then steps down by one and back, and is
-* read one sweep step later, as in the macro bench's code sweep.
+* The reference is the pump's own test-mode current at the forced code, read after the macro
+* bench's static start of start_settle, once three edges of tm_up and tm_dn have set its
+* steering gates. Normal mode and the clocks then run for clock_cycles, and test mode starts
+* again with the clocks stopped. The residual is read 250 ns and 450 ns in, the macro bench's
+* earliest settled read. The code then steps down by one and back, and is read one sweep step
+* later, as in the macro bench's code sweep.
 .param period=10n
+.param start_settle=2u
 .param clock_cycles=21
-.param test_start={(clock_cycles + 1)*period}
+.param test_start={start_settle + (clock_cycles + 1)*period}
 .param code=28
 .param step_down={test_start + 460n}
 .param step_up={test_start + 560n}
 .csparam supply={vdd}
 .csparam code={code}
 .csparam test_start={test_start}
+.csparam reference_check_start={start_settle - 110n}
+.csparam reference_check_end={start_settle - 100n}
+.csparam reference_start={start_settle - 10n}
+.csparam reference_end={start_settle}
+.csparam settle_current=1n
 .csparam early_start={test_start + 240n}
 .csparam early_end={test_start + 250n}
 .csparam late_start={test_start + 440n}
@@ -36,16 +42,17 @@ xdut vdd 0 ibias ref fb rst_n trim_en code_frc code_in0 code_in1 code_in2 code_i
 vpin cpout_pin cpout 0
 
 * reference and feedback as in the macro bench, 1 kohm and 100 ps edges
-vref ref_source 0 pulse(0 {vdd} 11n 100p 100p 4.9n {period} {clock_cycles})
+vref ref_source 0 pulse(0 {vdd} {start_settle + 1n} 100p 100p 4.9n {period} {clock_cycles})
 rref ref_source ref 1k
-vfb fb_source 0 pulse(0 {vdd} 11.03n 100p 100p 4.9n {period + 0.2p} {clock_cycles})
+vfb fb_source 0 pulse(0 {vdd} {start_settle + 1.03n} 100p 100p 4.9n {period + 0.2p} {clock_cycles})
 rfb fb_source fb 1k
 
-* reset, no trim request, test mode at the operating point and from test_start
-vrst rst_source 0 pwl(0 0 50n 0 50.1n {vdd})
+* reset, no trim request, test mode in the static start and from test_start
+vrst rst_source 0 pwl(0 0 {start_settle + 50n} 0 {start_settle + 50.1n} {vdd})
 rrst rst_source rst_n 1k
 vtrim trim_en 0 0
-vtm tm_source 0 pwl(0 {vdd} 2n {vdd} 2.1n 0 {test_start} 0 {test_start + 100p} {vdd})
+vtm tm_source 0 pwl(0 0 5n 0 5.1n {vdd} 7n {vdd} 7.1n 0 20n 0 20.1n {vdd} {start_settle - 4n} {vdd}
++ {start_settle - 3.9n} 0 {test_start} 0 {test_start + 100p} {vdd})
 rtmu tm_source tm_up 1k
 rtmd tm_source tm_dn 1k
 
@@ -86,31 +93,17 @@ ccode4 code4 0 2f
 ccode5 code5 0 2f
 cdone done 0 2f
 
-* loop filter, held at 0.9 V with cpout at the operating point
+* loop filter, starting at 0.9 V
 rfilter cpout filter 8k
 cfilter filter 0 20p
 cripple cpout 0 2p
+.ic v(cpout)=0.9 v(filter)=0.9
 
 * test mode holds cpout at 0.9 V through a bench switch
 vhold hold 0 0.9
-vholdon hold_on 0 pwl(0 1 2n 1 2.1n 0 {test_start} 0 {test_start + 100p} 1)
+vholdon hold_on 0 pwl(0 1 {start_settle - 4n} 1 {start_settle - 3.9n} 0 {test_start} 0 {test_start + 100p} 1)
 shold cpout hold hold_on 0 bench_switch
 .model bench_switch sw vt=0.5 vh=0.1 ron=10 roff=1e12
-
-* code pins held at the operating point only
-vforce force_on 0 pwl(0 1 2n 1 2.1n 0)
-vpin0 force0 0 {vdd*bit0}
-vpin1 force1 0 {vdd*bit1}
-vpin2 force2 0 {vdd*bit2}
-vpin3 force3 0 {vdd*bit3}
-vpin4 force4 0 {vdd*bit4}
-vpin5 force5 0 {vdd*bit5}
-sforce0 code0 force0 force_on 0 bench_switch
-sforce1 code1 force1 force_on 0 bench_switch
-sforce2 code2 force2 force_on 0 bench_switch
-sforce3 code3 force3 force_on 0 bench_switch
-sforce4 code4 force4 force_on 0 bench_switch
-sforce5 code5 force5 force_on 0 bench_switch
 
 .save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) i(vpin)
 
@@ -120,7 +113,8 @@ option klu
 
 * the macro bench's tolerances after done, where it reads the residual and the code sweep
 set xtrtol=7
-tran 50p 890n 0 250p
+let run_stop = step_end + 2n
+tran 50p $&run_stop 0 250p
 .include measure/forced.ctl
 quit
 .endc

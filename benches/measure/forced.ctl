@@ -1,6 +1,7 @@
-* Test-mode reads at a forced code against the DC value of the same pump
-* The first point of the transient is its operating point, taken at that code in test mode.
-* Times and the code come from the deck's .csparam vectors.
+* Test-mode reads at a forced code against the settled value of the same pump
+* The reference is the test-mode current over the reference window, which must lie within
+* settle_current of the read 100 ns before it. Times and the code come from the deck's
+* .csparam vectors.
 
 let nominal = 20u
 let vmid = supply/2
@@ -9,15 +10,20 @@ if run_end < step_end
   echo "forced: the transient ends at" $&run_end "s, before the last read"
   quit 1
 end
-if time[0] <> 0
-  echo "forced: the run does not start from its operating point"
+
+* reference, settled before normal mode
+meas tran reference avg i(vpin) from=$&reference_start to=$&reference_end
+meas tran reference_check avg i(vpin) from=$&reference_check_start to=$&reference_check_end
+let residual_dc = reference
+let reference_drift = abs(reference - reference_check)
+if reference_drift > settle_current
+  echo "forced: the reference moves by" $&reference_drift "A over 100 ns, more than" $&settle_current
   quit 1
 end
-let residual_dc = i(vpin)[0]
 
-* the pins must hold the forced code at the operating point and in test mode
+* the pins must hold the forced code at the reference and in test mode
 let code_at = test_start - 5n
-foreach at 0 $&code_at $&step_start
+foreach at $&reference_start $&code_at $&step_start
   let pin_code = 0
   let weight = 1
   foreach pin code0 code1 code2 code3 code4 code5

@@ -1,9 +1,14 @@
-* A transient that does not start from its operating point must fail
+* A reference still moving by 10 nA over 100 ns must fail
 * expect failure
 .param vdd=1.8
 .csparam supply=1.8
 .csparam code=28
 .csparam test_start=220n
+.csparam reference_check_start=90n
+.csparam reference_check_end=100n
+.csparam reference_start=190n
+.csparam reference_end=200n
+.csparam settle_current=1n
 .csparam early_start=460n
 .csparam early_end=470n
 .csparam late_start=660n
@@ -18,10 +23,10 @@ vcode3 code3 0 1.8
 vcode4 code4 0 1.8
 vcode5 code5 0 0
 vpin pin 0 0
-ipin 0 pin pwl(0 -40n 2n -40n 2.1n 0 220n 0 220.1n -60n 600n -60n 600.1n -35n 700n -35n 700.1n -48n)
+ipin 0 pin pwl(0 -30n 150n -30n 150.1n -40n 205n -40n 205.1n 0 220n 0 220.1n -60n 600n -60n 600.1n -35n 700n -35n 700.1n -48n)
 
 .control
-tran 1n 890n 1n
+tran 1n 890n
 .include ../../benches/measure/forced.ctl
 quit 0
 .endc

@@ -14,8 +14,8 @@
 
 * The logic's supply current is the flow bench's estimate at typical (flow.idd_normal_ua and
 * flow.idd_trim_ua, activity set by hand in flow/flow.tcl); the logic is simulated as RTL.
-.param logic_normal_ua=22.6
-.param logic_trim_ua=144.1
+.param logic_normal_ua=25.8
+.param logic_trim_ua=106.7
 
 * The clocks stop clock_cycles after start_settle, and test mode starts 4 ns later. The supply is
 * read over the last four cycles of normal mode, once the main pump has settled after done. The residual is read

@@ -214,7 +214,7 @@ Xdnb_pair dn_g dn_x dnb_g vdd vss pfd_nand2 wn=1.68 wp=1.68 ; copy of upb_pair
 Xdn_en dn_g en_rep_b dn_y vdd vss pfd_nand2 wn=2.4 wp=2.4 ; copy of up_en
 Xdnb_en dnb_g en_rep_b dnb_y vdd vss pfd_nand2 wn=2.4 wp=2.4 ; copy of upb_en
 Xdn_out dn_y dn vdd vss pfd_inv wn=3.0 wp=2.4 ; copy of up_out
-Xdnb_out dnb_y dnb vdd vss pfd_inv wn=3.0 wp=2.4 ; copy of upb_out
+Xdnb_out dnb_y dnb vdd vss pfd_inv wn=3.0 wp=2.6 ; rises into more gate wiring than upb
 
 * drive the replica, crosswise
 * The replica gates are one and a half times the main sizes, because their mismatch reads
@@ -235,6 +235,6 @@ Xrdnb_pair rdn_g rdn_x rdnb_g vdd vss pfd_nand2 wn=2.52 wp=2.52 ; copy of rupb_p
 Xrdn_en rdn_g en_rep rdn_y vdd vss pfd_nand2 wn=3.6 wp=3.6 ; copy of rup_en
 Xrdnb_en rdnb_g en_rep rdnb_y vdd vss pfd_nand2 wn=3.6 wp=3.6 ; copy of rupb_en
 Xrdn_out rdn_y rdn vdd vss pfd_inv wn=4.8 wp=3.3 ; copy of rup_out
-Xrdnb_out rdnb_y rdnb vdd vss pfd_inv wn=4.8 wp=3.3 ; copy of rupb_out
+Xrdnb_out rdnb_y rdnb vdd vss pfd_inv wn=4.8 wp=3.6 ; rises into more gate wiring than rupb
 
 .ends pfd

@@ -338,3 +338,43 @@ ngspice runs of the schematic at typical unless a corner is named.
   70 ns instead of 140 ns) was tried to save time: the INL moved from 3.23 % to 3.43 % and the
   switching charge from 2.53 fC to 2.75 fC at tt, so neither is settled that early and both
   benches keep their settling times.
+
+## Extracted core and supply current
+
+- On the drawn core the trim search ended at code 28 while the settled code sweep of the same
+  pump had its best at 32 (typical, `signoff sim signoff/cptrim.toml macro --corner tt`), so
+  the code error was 4 and the residual 2.04 %. The main and replica pumps' DC currents agree
+  within 0.001 % at every code in a scratch run, so the replica's pulses carried the error. With
+  ideal complementary lines and 20 ps of make-before-break overlap, each 2 ns pulse of the
+  extracted pump carried 1.48 fC beyond its DC mismatch, against 0.06 fC on the schematic. The
+  down steering switch to out had its gate pin beside the down cascode's last drain contact, so
+  its gate coupled 2.4 fF onto the switch node against 1.0 fF for the dump switch's gate, and
+  the two opposite gate swings no longer cancelled there. Fix: the two down switches sit side by
+  side after the cascode, so each gate pin lies beside a switch-node stub (1.3 and 1.8 fF). The
+  same pulse now carries -0.02 fC at 20 ps overlap (-0.21 fC at none, +0.26 fC at 40 ps), and the
+  macro trims to 34 against a best of 32, residual 0.96 % at typical.
+- The macro drew 239 uA in normal mode at typical against 200 uA. A scratch run with an ammeter
+  on each block's supply gave 134 uA for the PFD, 54 uA for the core, 27 uA for the bias and
+  22.6 uA for the logic (flow estimate). The parked pump's PFD chain kept toggling up to its
+  enable gate. Fix: each idle chain is held static at its first gate (the replica's by en_rep,
+  the main pump's through its test-mode inputs), and the PFD takes 108 uA. Normal mode is then
+  about 216 uA, still over the limit (listed).
+- The logic took 144 uA during trim in the flow's estimate, mostly the clock power of its 35
+  flops. Fix: the trial code, bit pointer and code register are clocked only in the cycle of a
+  decision, by two more kit clock gates; the estimate is 106.7 uA. The first version hung the
+  code register's falling-edge gate (an inverter, dlclkp and inverter) after the search gate,
+  and its 2.6 ns of clock latency at the slow corner left -0.32 ns of setup slack on the code
+  outputs; an OR-type gate on the same clock left -0.24 ns. The code register's gate now takes
+  the free-running clock (setup slack 0.627 ns), which costs 3.2 uA in normal mode (25.8 uA).
+- The forced-code bench took its reference from the operating point at 0 s, where every
+  bootstrapped gate of the rebuilt pump is off, so it compared test-mode reads with a pump that
+  carried no current (2.6 % at tt, 7.7 % at ss_cold). Fix: the reference is read at the end of
+  the macro bench's static start of 2 us, and must agree within 1 nA with a read 100 ns earlier.
+- The PFD bench gave up-to-down width skews of 2.9 ps at tt and 5.3 ps at ss_cold on the
+  extracted core (limit 2 ps), with trim-mode skews of 2.9 and 5.5 ps. The complement lines of
+  the down pairs were 6 to 9 ps wider than the up pairs', because the down gates carry about
+  7 fF more wiring and the complement's end is a rise through the weaker PMOS. Fix: the PMOS of
+  the main and replica dnb output inverters is 2.6 and 3.6 um (from 2.4 and 3.3). The skews are
+  1.33, 2.5 and 1.01 ps at tt, ss_cold and ff_hot, and the trim-mode skews 0.2, 0.3 and 0.8 ps.
+  Widening the main dn inverter's PMOS as well (2.55 um) gave 1.5 ps at tt but 6.9 ps at
+  ss_cold, so it is not kept, and ss_cold stays 0.5 ps over (listed).

@@ -3,7 +3,7 @@
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl sim layout extracted flow signoff test test-rtl test-measure test-merge test-flow clean
+.PHONY: all rtl sim layout extracted flow model trim-proc signoff test test-rtl test-measure test-merge test-flow test-model clean
 
 all: rtl
 
@@ -34,6 +34,15 @@ build/extracted/cp_core_merged.spice: build/layout/cp_core.gds scripts/merge_ext
 	signoff extract signoff/cp_core.toml cp_core -D merged=
 	tclsh scripts/merge_extracted.tcl build/extracted/cp_core.spice $@
 
+# model against the extracted core at one corner, through the sign-off's netlists
+model: extracted
+	signoff sim signoff/cptrim.toml model --corner $(CORNER) --samples 0 -j 1
+
+# production trim on the model, then on transistors at typical (several CPU minutes)
+trim-proc: rtl
+	tclsh scripts/trim_proc.tcl model
+	tclsh scripts/trim_proc.tcl transistors
+
 # search logic through the stock OpenROAD flow, in build/flow
 flow:
 	tclsh flow/flow.tcl
@@ -58,7 +67,10 @@ test-merge:
 test-flow:
 	tclsh tests/flow/run.tcl
 
-test: rtl signoff test-rtl test-measure test-merge test-flow
+test-model:
+	tclsh tests/model/run.tcl
+
+test: rtl signoff test-rtl test-measure test-merge test-flow test-model
 	@echo "open items (signoff/pending):"
 	@grep -v '^\s*#' signoff/pending | grep -v '^\s*$$'
 

@@ -3,8 +3,15 @@
 
 set root  [file normalize [file join [file dirname [info script]] .. ..]]
 set build [file join $root build rtl]
-set tests {tb_search tb_wake tb_reset}
-if {$argc > 0} {
+set tests {tb_search tb_wake tb_reset tb_logic}
+
+# With -figures a testbench passes once it finishes, and the figures that it prints judge it
+set figures 0
+if {[lindex $argv 0] eq "-figures"} {
+    set figures 1
+    set argv [lrange $argv 1 end]
+}
+if {[llength $argv] > 0} {
     set tests $argv
 }
 
@@ -48,16 +55,17 @@ foreach test $tests {
         continue
     }
     set status [run output iverilog -g2012 -Wall -Wno-timescale -o $image -s $test \
-                    $source [file join $root rtl cptrim_ctrl.sv]]
+                    $source [file join $root rtl cptrim_ctrl.sv] [file join $root model cptrim_model.sv]]
     if {$status != 0 || ![file exists $image]} {
         puts "  compile failed"
         lappend failed $test
         continue
     }
 
-    # Simulate, and require the pass line as well as a clean exit
+    # Simulate, and require the pass line (or the finish line) as well as a clean exit
     set status [run output vvp -n $image]
-    set passed [regexp -line "^$test passed\$" $output]
+    set ending [expr {$figures ? "finished" : "passed"}]
+    set passed [regexp -line "^$test $ending\$" $output]
     if {$status != 0 || !$passed} {
         puts "  $test FAILED"
         lappend failed $test

@@ -338,3 +338,21 @@ ngspice runs of the schematic at typical unless a corner is named.
   70 ns instead of 140 ns) was tried to save time: the INL moved from 3.23 % to 3.43 % and the
   switching charge from 2.53 fC to 2.75 fC at tt, so neither is settled that early and both
   benches keep their settling times.
+
+## Model bench
+
+- The first pumped deck stepped the code while pumping and read the charge 30 ns after each
+  step. The model's error came out at 0.50 % at tt, largest at codes 19 and 51, where bit 4
+  had just turned on and bit 3 off. A code step of the drawn core settles over hundreds of ns,
+  far longer than on the schematic. Fix: each code is held 300 ns with the clocks stopped
+  before its three pulses, and the test-mode holds of the current deck last 400 ns.
+- With the overlap taken from codes 0 and 32, the error grew steadily above code 32 to 0.23 %
+  at code 63. The pumped charge is not exactly linear in the up current (its slope is 2.08 ns
+  from code 0 to 32 and 2.05 ns from 32 to 63 at tt), and the order of the compared codes did
+  not change it, so it is no drift of the run. Fix: the overlap comes from the two ends, codes 0
+  and 63, and the compared codes lie between them. The error at tt is now 0.07 %.
+- A 200 ps largest step cost 16,500 time points in the 3.3 us with the clocks stopped. The
+  charge moved by no more than 0.005 fC against a 50 ps step, so the step is now left to the
+  truncation error. Looser tolerances were tried to save time: reltol 1e-3 gave 0.17 % and the
+  default trtol 0.12 % against 0.07 %, both from integration noise, so the deck keeps reltol
+  1e-4 and trtol 1.

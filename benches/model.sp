@@ -44,9 +44,7 @@ vref ref_source 0 pwl(0 0
 + {first + 9*seg + hold + 3n} 0 {first + 9*seg + hold + 3n + 100p} {vdd} {first + 9*seg + hold + 3n + 5n} {vdd} {first + 9*seg + hold + 3n + 5.1n} 0
 + {first + 9*seg + hold + 13n} 0 {first + 9*seg + hold + 13n + 100p} {vdd} {first + 9*seg + hold + 13n + 5n} {vdd} {first + 9*seg + hold + 13n + 5.1n} 0
 + {first + 10*seg + hold + 3n} 0 {first + 10*seg + hold + 3n + 100p} {vdd} {first + 10*seg + hold + 3n + 5n} {vdd} {first + 10*seg + hold + 3n + 5.1n} 0
-+ {first + 10*seg + hold + 13n} 0 {first + 10*seg + hold + 13n + 100p} {vdd} {first + 10*seg + hold + 13n + 5n} {vdd} {first + 10*seg + hold + 13n + 5.1n} 0
-+ {first + 11*seg + hold + 3n} 0 {first + 11*seg + hold + 3n + 100p} {vdd} {first + 11*seg + hold + 3n + 5n} {vdd} {first + 11*seg + hold + 3n + 5.1n} 0
-+ {first + 11*seg + hold + 13n} 0 {first + 11*seg + hold + 13n + 100p} {vdd} {first + 11*seg + hold + 13n + 5n} {vdd} {first + 11*seg + hold + 13n + 5.1n} 0)
++ {first + 10*seg + hold + 13n} 0 {first + 10*seg + hold + 13n + 100p} {vdd} {first + 10*seg + hold + 13n + 5n} {vdd} {first + 10*seg + hold + 13n + 5.1n} 0)
 vfb fb_source 0 pwl(0 0
 + {first + 0*seg + hold + 3n} 0 {first + 0*seg + hold + 3n + 100p} {vdd} {first + 0*seg + hold + 3n + 5n} {vdd} {first + 0*seg + hold + 3n + 5.1n} 0
 + {first + 0*seg + hold + 13n} 0 {first + 0*seg + hold + 13n + 100p} {vdd} {first + 0*seg + hold + 13n + 5n} {vdd} {first + 0*seg + hold + 13n + 5.1n} 0
@@ -62,16 +60,14 @@ vfb fb_source 0 pwl(0 0
 + {first + 5*seg + hold + 13n} 0 {first + 5*seg + hold + 13n + 100p} {vdd} {first + 5*seg + hold + 13n + 5n} {vdd} {first + 5*seg + hold + 13n + 5.1n} 0
 + {first + 6*seg + hold + 3n} 0 {first + 6*seg + hold + 3n + 100p} {vdd} {first + 6*seg + hold + 3n + 5n} {vdd} {first + 6*seg + hold + 3n + 5.1n} 0
 + {first + 6*seg + hold + 13n} 0 {first + 6*seg + hold + 13n + 100p} {vdd} {first + 6*seg + hold + 13n + 5n} {vdd} {first + 6*seg + hold + 13n + 5.1n} 0
-+ {first + 7*seg + hold + 2n} 0 {first + 7*seg + hold + 2n + 100p} {vdd} {first + 7*seg + hold + 2n + 5n} {vdd} {first + 7*seg + hold + 2n + 5.1n} 0
-+ {first + 7*seg + hold + 12n} 0 {first + 7*seg + hold + 12n + 100p} {vdd} {first + 7*seg + hold + 12n + 5n} {vdd} {first + 7*seg + hold + 12n + 5.1n} 0
++ {first + 7*seg + hold + 3n} 0 {first + 7*seg + hold + 3n + 100p} {vdd} {first + 7*seg + hold + 3n + 5n} {vdd} {first + 7*seg + hold + 3n + 5.1n} 0
++ {first + 7*seg + hold + 13n} 0 {first + 7*seg + hold + 13n + 100p} {vdd} {first + 7*seg + hold + 13n + 5n} {vdd} {first + 7*seg + hold + 13n + 5.1n} 0
 + {first + 8*seg + hold + 3n} 0 {first + 8*seg + hold + 3n + 100p} {vdd} {first + 8*seg + hold + 3n + 5n} {vdd} {first + 8*seg + hold + 3n + 5.1n} 0
 + {first + 8*seg + hold + 13n} 0 {first + 8*seg + hold + 13n + 100p} {vdd} {first + 8*seg + hold + 13n + 5n} {vdd} {first + 8*seg + hold + 13n + 5.1n} 0
 + {first + 9*seg + hold + 3n} 0 {first + 9*seg + hold + 3n + 100p} {vdd} {first + 9*seg + hold + 3n + 5n} {vdd} {first + 9*seg + hold + 3n + 5.1n} 0
 + {first + 9*seg + hold + 13n} 0 {first + 9*seg + hold + 13n + 100p} {vdd} {first + 9*seg + hold + 13n + 5n} {vdd} {first + 9*seg + hold + 13n + 5.1n} 0
 + {first + 10*seg + hold + 3n} 0 {first + 10*seg + hold + 3n + 100p} {vdd} {first + 10*seg + hold + 3n + 5n} {vdd} {first + 10*seg + hold + 3n + 5.1n} 0
-+ {first + 10*seg + hold + 13n} 0 {first + 10*seg + hold + 13n + 100p} {vdd} {first + 10*seg + hold + 13n + 5n} {vdd} {first + 10*seg + hold + 13n + 5.1n} 0
-+ {first + 11*seg + hold + 3n} 0 {first + 11*seg + hold + 3n + 100p} {vdd} {first + 11*seg + hold + 3n + 5n} {vdd} {first + 11*seg + hold + 3n + 5.1n} 0
-+ {first + 11*seg + hold + 13n} 0 {first + 11*seg + hold + 13n + 100p} {vdd} {first + 11*seg + hold + 13n + 5n} {vdd} {first + 11*seg + hold + 13n + 5.1n} 0)
++ {first + 10*seg + hold + 13n} 0 {first + 10*seg + hold + 13n + 100p} {vdd} {first + 10*seg + hold + 13n + 5n} {vdd} {first + 10*seg + hold + 13n + 5.1n} 0)
 rref ref_source ref 1k
 rfb fb_source fb 1k
 .ic v(xpfd.q_up)=0 v(xpfd.q_dn)=0
@@ -84,7 +80,7 @@ xbtmu tm_in 0 0 vdd vdd tm_up sky130_fd_sc_hd__buf_2
 xbtmd tm_in 0 0 vdd vdd tm_dn sky130_fd_sc_hd__buf_2
 
 * Codes 0 and 63 (the overlap and its charge), then the compared codes 4, 11, 18, 25, 32, 39,
-* 46, 53 and 60, with code 32 once more with fb 1 ns early (the sink's current). Each segment of seg from first sets its code, holds it for hold with the clocks
+* 46, 53 and 60. Each segment of seg from first sets its code, holds it for hold with the clocks
 * stopped, then pumps two overlap pulses, of which the second is read.
 .param first=108n hold=300n seg=320n
 .csparam first={first}
@@ -92,26 +88,24 @@ xbtmd tm_in 0 0 vdd vdd tm_dn sky130_fd_sc_hd__buf_2
 vcode0 code0_in 0 pwl(0 0 {first + 1*seg} 0 {first + 1*seg + 100p} {vdd}
 + {first + 2*seg} {vdd} {first + 2*seg + 100p} 0 {first + 3*seg} 0 {first + 3*seg + 100p} {vdd}
 + {first + 4*seg} {vdd} {first + 4*seg + 100p} 0 {first + 5*seg} 0 {first + 5*seg + 100p} {vdd}
-+ {first + 6*seg} {vdd} {first + 6*seg + 100p} 0 {first + 8*seg} 0 {first + 8*seg + 100p} {vdd}
-+ {first + 9*seg} {vdd} {first + 9*seg + 100p} 0
-+ {first + 10*seg} 0 {first + 10*seg + 100p} {vdd}
-+ {first + 11*seg} {vdd} {first + 11*seg + 100p} 0)
++ {first + 6*seg} {vdd} {first + 6*seg + 100p} 0 {first + 7*seg} 0 {first + 7*seg + 100p} {vdd}
++ {first + 8*seg} {vdd} {first + 8*seg + 100p} 0 {first + 9*seg} 0 {first + 9*seg + 100p} {vdd}
++ {first + 10*seg} {vdd} {first + 10*seg + 100p} 0)
 vcode1 code1_in 0 pwl(0 0 {first + 1*seg} 0 {first + 1*seg + 100p} {vdd}
 + {first + 2*seg} {vdd} {first + 2*seg + 100p} 0 {first + 3*seg} 0 {first + 3*seg + 100p} {vdd}
-+ {first + 5*seg} {vdd} {first + 5*seg + 100p} 0 {first + 8*seg} 0 {first + 8*seg + 100p} {vdd}
-+ {first + 10*seg} {vdd} {first + 10*seg + 100p} 0)
++ {first + 5*seg} {vdd} {first + 5*seg + 100p} 0 {first + 7*seg} 0 {first + 7*seg + 100p} {vdd}
++ {first + 9*seg} {vdd} {first + 9*seg + 100p} 0)
 vcode2 code2_in 0 pwl(0 0 {first + 1*seg} 0 {first + 1*seg + 100p} {vdd}
-+ {first + 3*seg} {vdd} {first + 3*seg + 100p} 0 {first + 8*seg} 0 {first + 8*seg + 100p} {vdd})
++ {first + 3*seg} {vdd} {first + 3*seg + 100p} 0 {first + 7*seg} 0 {first + 7*seg + 100p} {vdd})
 vcode3 code3_in 0 pwl(0 0 {first + 1*seg} 0 {first + 1*seg + 100p} {vdd}
 + {first + 2*seg} {vdd} {first + 2*seg + 100p} 0 {first + 3*seg} 0 {first + 3*seg + 100p} {vdd}
 + {first + 4*seg} {vdd} {first + 4*seg + 100p} 0 {first + 5*seg} 0 {first + 5*seg + 100p} {vdd}
-+ {first + 6*seg} {vdd} {first + 6*seg + 100p} 0 {first + 9*seg} 0 {first + 9*seg + 100p} {vdd}
-+ {first + 10*seg} {vdd} {first + 10*seg + 100p} 0
-+ {first + 11*seg} 0 {first + 11*seg + 100p} {vdd})
++ {first + 6*seg} {vdd} {first + 6*seg + 100p} 0 {first + 8*seg} 0 {first + 8*seg + 100p} {vdd}
++ {first + 9*seg} {vdd} {first + 9*seg + 100p} 0
++ {first + 10*seg} 0 {first + 10*seg + 100p} {vdd})
 vcode4 code4_in 0 pwl(0 0 {first + 1*seg} 0 {first + 1*seg + 100p} {vdd}
 + {first + 2*seg} {vdd} {first + 2*seg + 100p} 0 {first + 4*seg} 0 {first + 4*seg + 100p} {vdd}
-+ {first + 6*seg} {vdd} {first + 6*seg + 100p} 0
-+ {first + 10*seg} 0 {first + 10*seg + 100p} {vdd})
++ {first + 6*seg} {vdd} {first + 6*seg + 100p} 0 {first + 9*seg} 0 {first + 9*seg + 100p} {vdd})
 vcode5 code5_in 0 pwl(0 0 {first + 1*seg} 0 {first + 1*seg + 100p} {vdd}
 + {first + 2*seg} {vdd} {first + 2*seg + 100p} 0 {first + 6*seg} 0 {first + 6*seg + 100p} {vdd})
 rcode0 code0_in code0 1k
@@ -131,8 +125,7 @@ rcode5 code5_in code5 1k
 .control
 set num_threads=1
 option klu
-compose phases values 0 0 0 0 0 0 0 -1 0 0 0 0
-compose codes values 0 63 4 11 18 25 32 32 39 46 53 60
+compose codes values 0 63 4 11 18 25 32 39 46 53 60
 let segments = length(codes)
 let stop_at = first + segments*seg
 tran 10p $&stop_at 0 1n
@@ -147,8 +140,7 @@ while index < segments
   meas tran charge_b find pumped at=$&charge_to > /dev/null
   let charge = charge_b - charge_a
   let code = codes[index]
-  let phase = phases[index]
-  echo "pumped" $&code $&phase $&charge
+  echo "pumped" $&code $&charge
   let index = index + 1
 end
 quit

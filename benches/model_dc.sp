@@ -20,13 +20,16 @@ xndly ibn_dly ibn_dly 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.5
 
 * Segments of seg from first: code 0 without the half cell, then codes 0, 1, 3, 7, 15, 31 and
 * 63, each turning one more bit on. One bit moves at each step, since a code step of the drawn
-* core settles over hundreds of ns, and longer where many bits move. The switch lines and the
-* half cell come through kit buffers, as the PFD and logic drive them.
-.param first=100n seg=600n
+* core settles over hundreds of ns, and longer where many bits move. The last segment, of
+* sink_hold, steers the up current to the dump at code 63 and reads the sink alone. The dump
+* follower then carries 20 uA, and at ff_hot the pin current rings by 70 nA for 2 us. The
+* switch lines and the half cell come through kit buffers, as the PFD and logic drive them.
+.param first=100n seg=600n sink_hold=2.6u
+.csparam sink_hold={sink_hold}
 .csparam first={first}
 .csparam seg={seg}
-vup up_in 0 {vdd}
-vupb upb_in 0 0
+vup up_in 0 pwl(0 {vdd} {first + 8*seg} {vdd} {first + 8*seg + 100p} 0)
+vupb upb_in 0 pwl(0 0 {first + 8*seg} 0 {first + 8*seg + 100p} {vdd})
 vdn dn_in 0 {vdd}
 vdnb dnb_in 0 0
 vhalf half_in 0 pwl(0 0 {first + 1*seg} 0 {first + 1*seg + 100p} {vdd})
@@ -55,16 +58,20 @@ rcode5 code5_in code5 1k
 
 .control
 set num_threads=1
-compose codes values 0 0 1 3 7 15 31 63
-compose halves values 0 1 1 1 1 1 1 1
+compose codes values 0 0 1 3 7 15 31 63 63
+compose halves values 0 1 1 1 1 1 1 1 1
+compose ups values 1 1 1 1 1 1 1 1 0
 let segments = length(codes)
-let stop_at = first + segments*seg
+let stop_at = first + (segments - 1)*seg + sink_hold
 tran 0.1n $&stop_at 0 1n
 
 * pin current over the last 5 ns of each segment, and 200 ns before, to show that it settled
 let index = 0
 while index < segments
   let read_to = first + (index + 1)*seg
+  if index = segments - 1
+    let read_to = stop_at
+  end
   let read_from = read_to - 5n
   meas tran steady avg i(vout) from=$&read_from to=$&read_to > /dev/null
   let read_to = read_to - 200n
@@ -72,7 +79,8 @@ while index < segments
   meas tran earlier avg i(vout) from=$&read_from to=$&read_to > /dev/null
   let code = codes[index]
   let halfcell = halves[index]
-  echo "steady" $&code $&halfcell $&steady $&earlier
+  let up = ups[index]
+  echo "steady" $&code $&up $&halfcell $&steady $&earlier
   let index = index + 1
 end
 quit

@@ -21,6 +21,10 @@ module cptrim_model (
   real t_overlap = 2.0e-9;
   real q_overlap = 0.0;
 
+  // Normal-mode overlap and its charge, set values that no bench measures yet
+  real t_normal = 0.4e-9;
+  real q_normal = 0.0;
+
   // Replica against the main pump
   real replica_up_offset = 0.0;
   real replica_dn_offset = 0.0;
@@ -46,12 +50,17 @@ module cptrim_model (
     return current;
   endfunction
 
-  // Charge a cycle of the main pump; phase > 0 is fb late, so the up pulse is longer
-  function automatic real charge(input logic [5:0] at_code, input real phase);
+  // Charge a cycle of the main pump in trim mode, where the PFD clocks both sides from ref
+  function automatic real charge(input logic [5:0] at_code);
+    return (up_current(at_code, 1'b1) - i_dn) * t_overlap + q_overlap;
+  endfunction
+
+  // Charge a cycle of the main pump in normal mode; phase > 0 is fb late, so the up pulse is longer
+  function automatic real normal_charge(input logic [5:0] at_code, input real phase);
     real up_width, dn_width;
-    up_width = t_overlap + (phase > 0.0 ? phase : 0.0);
-    dn_width = t_overlap + (phase < 0.0 ? -phase : 0.0);
-    return up_current(at_code, 1'b1) * up_width - i_dn * dn_width + q_overlap;
+    up_width = t_normal + (phase > 0.0 ? phase : 0.0);
+    dn_width = t_normal + (phase < 0.0 ? -phase : 0.0);
+    return up_current(at_code, 1'b1) * up_width - i_dn * dn_width + q_normal;
   endfunction
 
   // Pin current of the main pump in test mode, tm_up and tm_dn both held

@@ -3,18 +3,16 @@
 namespace eval model {
     variable nominal 20e-6
 
-    # test-mode holds of benches/model_dc.sp: code, half cell on
-    variable holds {{0 0} {0 1} {1 1} {3 1} {7 1} {15 1} {31 1} {63 1}}
+    # test-mode holds of benches/model_dc.sp: code, up current to the output, half cell on
+    variable holds {{0 1 0} {0 1 1} {1 1 1} {3 1 1} {7 1 1} {15 1 1} {31 1 1} {63 1 1} {63 0 1}}
 
     # largest drift of a hold's current over its last 200 ns, in A: 0.1 % of nominal, or 0.04 fC
     # a pulse at 2 ns
     variable settle_limit 20e-9
 
-    # pumped codes of benches/model.sp at no phase error: the two ends for the overlap, and the
-    # compared codes; then the code and phase error (ns, fb early) that give the sink
+    # pumped codes of benches/model.sp: the two ends for the overlap, and the compared codes
     variable compared_codes {4 11 18 25 32 39 46 53 60}
     variable pumped_codes [list 0 63 {*}$compared_codes]
-    variable phased {32 -1}
 }
 
 # Read the lines that start with tag into lists of numbers, checking their count
@@ -37,15 +35,15 @@ proc model::lines {text tag fields} {
 proc model::steady {text} {
     variable holds
     variable settle_limit
-    set rows [lines $text steady 4]
+    set rows [lines $text steady 5]
     if {[llength $rows] != [llength $holds]} {
         error "expected [llength $holds] steady lines, got [llength $rows]"
     }
     set currents {}
     foreach row $rows hold $holds {
-        lassign $row code half current earlier
-        if {[list [expr {int($code)}] [expr {int($half)}]] ne $hold} {
-            error "steady line for code $code half $half, expected $hold"
+        lassign $row code up half current earlier
+        if {[list [expr {int($code)}] [expr {int($up)}] [expr {int($half)}]] ne $hold} {
+            error "steady line for code $code up $up half $half, expected $hold"
         }
         if {abs($current - $earlier) > $settle_limit} {
             error "code $code moved by [expr {($current - $earlier)*1e9}] nA over its last 200 ns"
@@ -55,44 +53,32 @@ proc model::steady {text} {
     return $currents
 }
 
-# Charge a cycle at each pumped code, as a dict keyed by the code, and by "phased" for the
-# run with a phase error; every one must come exactly once
+# Charge a cycle at each pumped code, as a dict; every code must come exactly once
 proc model::pumped {text} {
     variable pumped_codes
-    variable phased
-    set rows [lines $text pumped 3]
-    set expected [expr {[llength $pumped_codes] + 1}]
-    if {[llength $rows] != $expected} {
-        error "expected $expected pumped lines, got [llength $rows]"
+    set rows [lines $text pumped 2]
+    if {[llength $rows] != [llength $pumped_codes]} {
+        error "expected [llength $pumped_codes] pumped lines, got [llength $rows]"
     }
     set charges {}
     foreach row $rows {
-        lassign $row read phase charge
+        lassign $row read charge
         set code [expr {int($read)}]
-        if {$phase == 0} {
-            if {$code ni $pumped_codes} {error "pumped line for code $code, which is not pumped"}
-            set key $code
-        } elseif {[list $code [expr {int($phase)}]] eq $phased} {
-            set key phased
-        } else {
-            error "pumped line for code $code at phase $phase ns, which is not pumped"
-        }
-        if {[dict exists $charges $key]} {error "code $code at phase $phase ns pumped twice"}
-        dict set charges $key $charge
+        if {$code ni $pumped_codes} {error "pumped line for code $code, which is not pumped"}
+        if {[dict exists $charges $code]} {error "code $code pumped twice"}
+        dict set charges $code $charge
     }
     return $charges
 }
 
 # Parameters: currents in A, overlap in s, overlap charge in C.
-# The sink comes from the charge that fb's early edge adds, the base from code 0 without the
-# half cell, each bit from the hold that turns it on. The overlap is the slope of the pumped
-# charge from code 0 to code 63 against the current that the bits add, and the overlap charge
-# is what is left at code 0.
+# The sink comes from the hold with the up current steered to the dump, the base from code 0
+# without the half cell, each bit from the hold that turns it on. The overlap is the slope of
+# the pumped charge from code 0 to code 63 against the current that the bits add, and the
+# overlap charge is what is left at code 0.
 proc model::parameters {currents charges} {
-    variable phased
     lassign $currents bare zero
-    lassign $phased code phase
-    set i_dn [expr {([dict get $charges $code] - [dict get $charges phased])/(-$phase*1e-9)}]
+    set i_dn [expr {-[lindex $currents end]}]
     if {$i_dn <= 0} {error "sink current $i_dn A is not positive"}
     set parameters [dict create i_dn $i_dn]
     dict set parameters i_base [expr {$bare + $i_dn}]

@@ -41,9 +41,12 @@ module tb_model;
     take("q_overlap", model.q_overlap);
     if (!$value$plusargs("phase=%f", phase)) phase = 0.0;
 
-    // Print every code's charge a cycle
+    // Print every code's charge a cycle in trim mode, or in normal mode at a phase error
     for (int code = 0; code < 64; code++)
-      $display("charge %0d %.9e", code, model.charge(6'(code), phase));
+      if ($test$plusargs("phase"))
+        $display("charge %0d %.9e", code, model.normal_charge(6'(code), phase));
+      else
+        $display("charge %0d %.9e", code, model.charge(6'(code)));
     $display("tb_model finished");
     $finish;
   end

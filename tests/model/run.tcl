@@ -83,7 +83,8 @@ foreach path $cases {
     }
 }
 
-# The model's own equations at known parameters: charge a cycle at three codes and both phases
+# The model's own equations at known parameters: charge a cycle in trim mode at three codes,
+# and in normal mode (0.4 ns overlap) at both signs of phase error
 incr index
 puts "\[$index/[expr {[llength $cases] + 1}]\] model equations"
 set build [file join $root build model]
@@ -91,12 +92,13 @@ file mkdir $build
 set image [file join $build tb_model.vvp]
 set known {+i_base=16.75e-6 +i_bit0=0.1e-6 +i_bit1=0.2e-6 +i_bit2=0.4e-6 +i_bit3=0.8e-6
            +i_bit4=1.6e-6 +i_bit5=3.2e-6 +i_half=0.05e-6 +i_dn=20e-6 +t_overlap=2e-9 +q_overlap=0.5e-15}
-set answers {0 {0 -5.9 32 0.5 63 6.7} 0.5e-9 {32 10.5} -0.5e-9 {32 -9.5}}
+set answers {trim {0 -5.9 32 0.5 63 6.7} 0.5e-9 {32 10.0 0 7.12} -0.5e-9 {32 -10.0} 0 {63 1.24}}
 if {[catch {
     exec iverilog -g2012 -Wall -o $image -s tb_model [file join $root model tb_model.sv] \
         [file join $root model cptrim_model.sv] 2>@1
     dict for {phase wanted} $answers {
-        set charges [model::charges [exec vvp -n $image {*}$known +phase=$phase]]
+        set mode [expr {$phase eq "trim" ? "" : "+phase=$phase"}]
+        set charges [model::charges [exec vvp -n $image {*}$known {*}$mode]]
         dict for {code answer} $wanted {
             set value [expr {[dict get $charges $code]*1e15}]
             if {![close_to $value $answer]} {error "code $code at phase $phase gives $value fC, not $answer"}

@@ -74,6 +74,9 @@ are rows of `signoff/blocks.toml`, and `doc/design_review.rst` gives their figur
 | `make test-merge` | runs the finger merge against known answers and inputs that must fail |
 | `make flow` | takes the search logic through the stock OpenROAD flow on sky130hd in `build/flow`, times it at the slow and fast corners and estimates its supply current |
 | `make test-flow` | runs the flow's report reader against known answers and reports that must fail |
+| `make model CORNER=tt` | fits the real-number model (`model/cptrim_model.sv`) to block runs of the extracted core at one corner and prints its error against the pumped charge (`doc/model.md`) |
+| `make test-model` | runs the model's fit and error against known answers and inputs that must fail, and checks the model's equations |
+| `make trim-proc` | runs the production trim (`scripts/trim_proc.tcl`) on the logic and the model in Icarus, then on the whole macro at tt in ngspice (`doc/trim_proc.md`) |
 | `make test` | builds the logic and the core from source, runs `signoff run` on each configuration in `signoff/`, then the project's own tests, and prints `signoff/pending` |
 
 `make test` needs ngspice 45 with its Icarus co-simulation library, Icarus Verilog, tclsh, Magic,

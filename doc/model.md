@@ -1,18 +1,22 @@
 # Real-number model
 
-`model/cptrim_model.sv` models the analog part of the macro around the search logic. The main
-pump's charge per overlap pulse is
+`model/cptrim_model.sv` models the analog part of the macro around the search logic. In trim
+mode the PFD clocks both sides from ref, and the main pump's charge per overlap pulse is
 
-Q(code, phase) = Iup(code) x (T + max(phase, 0)) - Idn x (T + max(-phase, 0)) + Qov
+Q(code) = (Iup(code) - Idn) x T + Qov
 
 where Iup(code) = Ibase + Ihalf + the sum of Ibit[k] over the set bits, T is the effective
-overlap and Qov the charge that a pulse carries beyond the currents. A positive phase means that
-fb is late. In test mode the pin current is Iup(code) - Idn. The replica is the same pump with
-its half cell off while it decides, plus its own current and charge offsets. Its node (0.18 pF)
-is set to vbuf on each rising edge while prech is high, gains one pulse's charge on each rising
-edge after that, and clamps 0.2 V from either rail. The buffer is an offset on cpout, and the
-comparator latches the sign of rep - vbuf beyond its own offset on the strobe, so the buffer's
-offset cancels.
+overlap and Qov the charge that a pulse carries beyond the currents. In normal mode the overlap
+is Tn and a phase error (positive when fb is late) lengthens one pulse:
+
+Q(code, phase) = Iup(code) x (Tn + max(phase, 0)) - Idn x (Tn + max(-phase, 0)) + Qn
+
+In test mode the pin current is Iup(code) - Idn. The replica is the same pump with its half cell
+off while it decides, plus its own current and charge offsets. Its node (0.18 pF) is set to vbuf
+on each rising edge while prech is high, gains one pulse's charge on each rising edge after
+that, and clamps 0.2 V from either rail. The buffer is an offset on cpout, and the comparator
+latches the sign of rep - vbuf beyond its own offset on the strobe, so the buffer's offset
+cancels.
 
 ## Parameters from the corner
 
@@ -22,7 +26,7 @@ the PFD and the bias as schematics.
 
 | deck | circuit | gives |
 |---|---|---|
-| `benches/model_dc.sp` | bias and core, main pump in test mode at 0.9 V, 600 ns a hold | Ibase (code 0, half cell off), Ihalf, each Ibit[k] from the hold that turns bit k on (codes 0, 1, 3, 7, 15, 31, 63), Idn (code 63 with the up current steered to the dump) |
+| `benches/model_dc.sp` | bias and core, main pump in test mode at 0.9 V, 600 ns a hold | Ibase (code 0, half cell off), Ihalf, each Ibit[k] from the hold that turns bit k on (codes 0, 1, 3, 7, 15, 31, 63), Idn (code 63 with the up current steered to the dump, held 2.6 us) |
 | `benches/model.sp` | PFD, bias and core in trim mode with in-phase clocks | T and Qov from the charge a cycle at codes 0 and 63, then the charge at the compared codes |
 
 Each hold of the current deck must move by 20 nA (0.1 % of nominal) or less over its last
@@ -40,9 +44,18 @@ known-answer cases in `tests/cases/model_*.txt` and a check of the model's own e
 
 ## Results
 
-| corner | error | T | Qov | Ibit[5] | run |
-|---|---|---|---|---|---|
-| tt | see below | | | | |
+Each figure below comes from one `signoff sim signoff/cptrim.toml model --corner CORNER` on the
+commit that added this page, with the drawn core's merged extraction and the PFD and bias as
+schematics.
+
+| corner | error_pct | T (ns) | Qov (fC) | Ibit[5] (uA) | Idn (uA) | CPU |
+|---|---|---|---|---|---|---|
+| tt | 0.136 | 2.047 | 1.41 | 3.193 | 20.10 | 108 s |
+| ss_cold | 0.165 | 2.036 | 1.35 | 3.238 | 20.11 | 176 s |
+| ff_hot | 0.095 | 2.171 | 1.47 | 3.196 | 20.12 | 169 s |
+
+The limit is 0.3 %. The error scatters from code to code by about 0.1 % at trtol 3 (the
+largest at tt is at code 53), and Qov is the pump's switching charge of 1.3 to 1.5 fC a pulse.
 
 ## Logic bench
 

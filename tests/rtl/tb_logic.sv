@@ -53,21 +53,23 @@ module tb_logic;
     model.i_base = Nominal * (1.0 + mismatch_pct / 100) - 32 * Step - model.i_half;
   endtask
 
+  function automatic real residual_magnitude(input int at_code);
+    real residual;
+    residual = model.residual(6'(at_code));
+    return residual < 0 ? -residual : residual;
+  endfunction
+
   // Distance from the trimmed code to the nearest of the codes with the smallest residual
   function automatic int code_distance(input int trimmed);
-    real best_residual;
+    real smallest;
     int distance;
-    best_residual = 1.0;
-    for (int c = 0; c < 64; c++)
-      if ((model.residual(6'(c)) < 0 ? -model.residual(6'(c)) : model.residual(6'(c))) < best_residual)
-        best_residual = model.residual(6'(c)) < 0 ? -model.residual(6'(c)) : model.residual(6'(c));
+    smallest = residual_magnitude(0);
+    for (int c = 1; c < 64; c++)
+      if (residual_magnitude(c) < smallest) smallest = residual_magnitude(c);
     distance = 64;
-    for (int c = 0; c < 64; c++) begin
-      real magnitude;
-      magnitude = model.residual(6'(c)) < 0 ? -model.residual(6'(c)) : model.residual(6'(c));
-      if (magnitude <= best_residual + 1e-12 && (trimmed > c ? trimmed - c : c - trimmed) < distance)
+    for (int c = 0; c < 64; c++)
+      if (residual_magnitude(c) <= smallest + 1e-12 && (trimmed > c ? trimmed - c : c - trimmed) < distance)
         distance = trimmed > c ? trimmed - c : c - trimmed;
-    end
     return distance;
   endfunction
 

@@ -57,6 +57,18 @@ schematics.
 The limit is 0.3 %. The error scatters from code to code by about 0.1 % at trtol 3 (the
 largest at tt is at code 53), and Qov is the pump's switching charge of 1.3 to 1.5 fC a pulse.
 
+## Planted faults
+
+| fault | patch | caught by | figures at tt |
+|---|---|---|---|
+| trim_msb | `tests/faults/trim_msb.patch`: the MSB built of 16 units in the schematic and in the drawn core, rebuilt by `make layout extracted` | `step_min` | step_min -7.49 %, and the model's bit5_ua moves from 3.193 to 1.595 uA while its error stays at 0.079 % |
+| logic_sense | `tests/faults/logic_sense.patch`: bit 2 kept on the wrong comparator sense | `logic_bench` | 553 failures in 721 trims |
+
+The figures come from `signoff sim` runs of the `codesweep`, `model` and `logic` benches in a
+patched copy of the commit that added this page, on the extracted core. The model follows the
+16-unit MSB, because its weights come from the same netlist, so the model's row cannot catch
+this fault and the code sweep's step row does.
+
 ## Logic bench
 
 `tests/rtl/tb_logic.sv` runs `rtl/cptrim_ctrl.sv` around the model in 721 trims: the main

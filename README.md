@@ -47,14 +47,16 @@ line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every miss is on the
 | supply current, normal mode (with 20 uA for the logic) | <= 200 uA | 178 uA | | | macro |
 | supply current, trim (with 20 uA for the logic) | <= 450 uA | 294 uA | | | macro |
 | buffer phase margin, worse of two loads | >= 60 deg | 85.9 deg | 98.3 deg | 73.7 deg | buffer |
-| model against transistors | <= 0.3 % | not built | | | |
-| logic bench failures | 0 | not built | | | |
+| model against transistors, charge a cycle at 9 codes (extracted core) | <= 0.3 % | 0.136 % | 0.165 % | 0.095 % | model |
+| logic bench failures, 721 trims around the model | 0 | 0 | | | logic |
 | outputs unknown after reset (Icarus) | 0 | 0 | | | reset |
 | flow violations, setup and hold slack, worst of slow and fast with a 5 % derate | 0, >= 0, >= 0 | 0, 0.363 ns, 0.182 ns | | | flow |
 
 Every figure above is from the schematic, except the flow row, which comes from the routed
 search logic (`doc/logic_flow.md`) and from `signoff sim signoff/cptrim.toml flow` on the commit
-that added the flow. The pump core is drawn (`doc/cp_core_layout.md`) and
+that added the flow, and the model and logic rows, which come from `signoff sim` runs of those
+benches on the commit that added them (`doc/model.md`), the model's on the drawn core's merged
+extraction. The pump core is drawn (`doc/cp_core_layout.md`) and
 has its own configuration, `signoff/cp_core.toml`, but `signoff/cptrim.toml` does not simulate its
 layout yet. All the figures above come from one
 `make test` on a clean clone of the commit "Macro bench reads the residual at the pump pin, not

@@ -47,14 +47,16 @@ line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every miss is on the
 | supply current, normal mode (with 20 uA for the logic) | <= 200 uA | 178 uA | | | macro |
 | supply current, trim (with 20 uA for the logic) | <= 450 uA | 294 uA | | | macro |
 | buffer phase margin, worse of two loads | >= 60 deg | 85.9 deg | 98.3 deg | 73.7 deg | buffer |
-| model against transistors | <= 0.3 % | not built | | | |
-| logic bench failures | 0 | not built | | | |
+| model against transistors, charge a cycle at 9 codes (extracted core) | <= 0.3 % | 0.136 % | 0.165 % | 0.095 % | model |
+| logic bench failures, 721 trims around the model | 0 | 0 | | | logic |
 | outputs unknown after reset (Icarus) | 0 | 0 | | | reset |
 | flow violations, setup and hold slack, worst of slow and fast with a 5 % derate | 0, >= 0, >= 0 | 0, 0.363 ns, 0.182 ns | | | flow |
 
 Every figure above is from the schematic, except the flow row, which comes from the routed
 search logic (`doc/logic_flow.md`) and from `signoff sim signoff/cptrim.toml flow` on the commit
-that added the flow. The pump core is drawn (`doc/cp_core_layout.md`) and
+that added the flow, and the model and logic rows, which come from `signoff sim` runs of those
+benches on the commit that added them (`doc/model.md`), the model's on the drawn core's merged
+extraction. The pump core is drawn (`doc/cp_core_layout.md`) and
 has its own configuration, `signoff/cp_core.toml`, but `signoff/cptrim.toml` does not simulate its
 layout yet. All the figures above come from one
 `make test` on a clean clone of the commit "Macro bench reads the residual at the pump pin, not
@@ -74,6 +76,9 @@ are rows of `signoff/blocks.toml`, and `doc/design_review.rst` gives their figur
 | `make test-merge` | runs the finger merge against known answers and inputs that must fail |
 | `make flow` | takes the search logic through the stock OpenROAD flow on sky130hd in `build/flow`, times it at the slow and fast corners and estimates its supply current |
 | `make test-flow` | runs the flow's report reader against known answers and reports that must fail |
+| `make model CORNER=tt` | fits the real-number model (`model/cptrim_model.sv`) to block runs of the extracted core at one corner and prints its error against the pumped charge (`doc/model.md`) |
+| `make test-model` | runs the model's fit and error against known answers and inputs that must fail, and checks the model's equations |
+| `make trim-proc` | runs the production trim (`scripts/trim_proc.tcl`) on the logic and the model in Icarus, then on the whole macro at tt in ngspice (`doc/trim_proc.md`) |
 | `make test` | builds the logic and the core from source, runs `signoff run` on each configuration in `signoff/`, then the project's own tests, and prints `signoff/pending` |
 
 `make test` needs ngspice 45 with its Icarus co-simulation library, Icarus Verilog, tclsh, Magic,

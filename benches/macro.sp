@@ -102,6 +102,11 @@ cfilter filter 0 20p
 cripple cpout 0 2p
 .ic v(cpout)=0.9 v(filter)=0.9
 
+* Both PFD flops start clear, as the first clock edges would leave them. An operating point can
+* set either one, and a line that starts high never kicks its bootstrap, so its switch stays off
+* through the static start (the up flop at ff_hot).
+.ic v(xdut.xpfd.q_up)=0 v(xdut.xpfd.q_dn)=0
+
 * test mode holds cpout at 0.9 V through a bench switch
 vhold hold 0 0.9
 vholdon hold_on 0 pwl(0 0 {test_start} 0 {test_start + 100p} 1)

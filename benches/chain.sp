@@ -2,6 +2,16 @@
 
 .csparam supply = {vdd}
 
+* The deck runs twice. In the first run (pulses = 0) the main pump in test mode gives its DC
+* best code and Iup - Idn either side. In the second (pulses = 1) the replica runs three bits of
+* the search at codes low, best and high with the main pump parked, as in the macro.
+.param pulses = 0
+.param low = 31
+.param best = 32
+.param high = 33
+.param lift = 0.8
+.func bit(code, k) {floor(code/pow(2, k)) - 2*floor(code/pow(2, k + 1))}
+
 * supply and the 10 uA reference
 vdd vdd 0 {vdd}
 vbias_supply bias_supply 0 {vdd}
@@ -25,22 +35,45 @@ cwcmp cmp 0 20f
 * main output held at 0.9 V
 vout cpout 0 0.9
 
-* static lines; the DC reads use the main pump's test mode with the replica parked
-vmode trim_mode 0 {vdd}
-venrep en_rep 0 {vdd}
-vtmup tm_up 0 0
-vtmdn tm_dn 0 0
-vboost boost 0 {vdd}
-vhalf half_r 0 0
+* static lines through 1 kohm: the main pump in test mode with the replica parked, then the
+* replica awake and running with the main pump parked
+ventrim en_trim_source 0 {pulses*vdd}
+rentrim en_trim_source en_trim 1k
+vmode mode_source 0 {vdd}
+rmode mode_source trim_mode 1k
+venrep en_rep_source 0 {pulses*vdd}
+renrep en_rep_source en_rep 1k
+venmain en_main_source 0 {(1 - pulses)*vdd}
+renmain en_main_source en_main 1k
+venreplica en_replica_source 0 {pulses*vdd}
+renreplica en_replica_source en_replica 1k
+vtm tm_source 0 {(1 - pulses)*vdd}
+rtmup tm_source tm_up 1k
+rtmdn tm_source tm_dn 1k
+vhalf half_source 0 0
+rhalf half_source half_r 1k
+cwentrim en_trim 0 20f
+cwenrep en_rep 0 20f
+cwenmain en_main 0 20f
+cwenreplica en_replica 0 20f
+cwhalf half_r 0 20f
 
-* code through kit buffers, bit k of v(codev)
-vcode codev 0 dc 32 pwl(0 32 1u 32)
-bcode0 code0_source 0 v = {vdd} * (floor(v(codev)/1 + 1e-3) - 2*floor(v(codev)/2 + 1e-3))
-bcode1 code1_source 0 v = {vdd} * (floor(v(codev)/2 + 1e-3) - 2*floor(v(codev)/4 + 1e-3))
-bcode2 code2_source 0 v = {vdd} * (floor(v(codev)/4 + 1e-3) - 2*floor(v(codev)/8 + 1e-3))
-bcode3 code3_source 0 v = {vdd} * (floor(v(codev)/8 + 1e-3) - 2*floor(v(codev)/16 + 1e-3))
-bcode4 code4_source 0 v = {vdd} * (floor(v(codev)/16 + 1e-3) - 2*floor(v(codev)/32 + 1e-3))
-bcode5 code5_source 0 v = {vdd} * (floor(v(codev)/32 + 1e-3) - 2*floor(v(codev)/64 + 1e-3))
+* Code through kit buffers. The first run steps vcode on its stops, and bit k of v(codev) is
+* formed at once. The second steps each bit from low to best and high at 236 and 436 ns; a
+* ramped v(codev) would carry the floor steps into the time step and stall a tight run.
+vcode codev 0 {(1 - pulses)*32}
+bcode0 code0_dc 0 v = {vdd} * (floor(v(codev)/1 + 1e-3) - 2*floor(v(codev)/2 + 1e-3))
+bcode1 code1_dc 0 v = {vdd} * (floor(v(codev)/2 + 1e-3) - 2*floor(v(codev)/4 + 1e-3))
+bcode2 code2_dc 0 v = {vdd} * (floor(v(codev)/4 + 1e-3) - 2*floor(v(codev)/8 + 1e-3))
+bcode3 code3_dc 0 v = {vdd} * (floor(v(codev)/8 + 1e-3) - 2*floor(v(codev)/16 + 1e-3))
+bcode4 code4_dc 0 v = {vdd} * (floor(v(codev)/16 + 1e-3) - 2*floor(v(codev)/32 + 1e-3))
+bcode5 code5_dc 0 v = {vdd} * (floor(v(codev)/32 + 1e-3) - 2*floor(v(codev)/64 + 1e-3))
+vcode0_run code0_source code0_dc pwl(0 {pulses*vdd*bit(low, 0)} 236n {pulses*vdd*bit(low, 0)} 236.1n {pulses*vdd*bit(best, 0)} 436n {pulses*vdd*bit(best, 0)} 436.1n {pulses*vdd*bit(high, 0)})
+vcode1_run code1_source code1_dc pwl(0 {pulses*vdd*bit(low, 1)} 236n {pulses*vdd*bit(low, 1)} 236.1n {pulses*vdd*bit(best, 1)} 436n {pulses*vdd*bit(best, 1)} 436.1n {pulses*vdd*bit(high, 1)})
+vcode2_run code2_source code2_dc pwl(0 {pulses*vdd*bit(low, 2)} 236n {pulses*vdd*bit(low, 2)} 236.1n {pulses*vdd*bit(best, 2)} 436n {pulses*vdd*bit(best, 2)} 436.1n {pulses*vdd*bit(high, 2)})
+vcode3_run code3_source code3_dc pwl(0 {pulses*vdd*bit(low, 3)} 236n {pulses*vdd*bit(low, 3)} 236.1n {pulses*vdd*bit(best, 3)} 436n {pulses*vdd*bit(best, 3)} 436.1n {pulses*vdd*bit(high, 3)})
+vcode4_run code4_source code4_dc pwl(0 {pulses*vdd*bit(low, 4)} 236n {pulses*vdd*bit(low, 4)} 236.1n {pulses*vdd*bit(best, 4)} 436n {pulses*vdd*bit(best, 4)} 436.1n {pulses*vdd*bit(high, 4)})
+vcode5_run code5_source code5_dc pwl(0 {pulses*vdd*bit(low, 5)} 236n {pulses*vdd*bit(low, 5)} 236.1n {pulses*vdd*bit(best, 5)} 436n {pulses*vdd*bit(best, 5)} 436.1n {pulses*vdd*bit(high, 5)})
 xbcode0 code0_source 0 0 vdd vdd code0 sky130_fd_sc_hd__buf_2
 xbcode1 code1_source 0 0 vdd vdd code1 sky130_fd_sc_hd__buf_2
 xbcode2 code2_source 0 0 vdd vdd code2 sky130_fd_sc_hd__buf_2
@@ -54,31 +87,32 @@ cwcode3 code3 0 20f
 cwcode4 code4 0 20f
 cwcode5 code5 0 20f
 
-* in-phase clocks through 1 kohm with 100 ps edges
-vref ref_source 0 pulse(0 {vdd} 1n 100p 100p 4.9n 10n)
+* in-phase clocks through 1 kohm with 100 ps edges, in the second run only
+vref ref_source 0 pulse(0 {pulses*vdd} 1n 100p 100p 4.9n 10n)
 rref ref_source ref 1k
-vfb fb_source 0 pulse(0 {vdd} 1n 100p 100p 4.9n 10n)
+vfb fb_source 0 pulse(0 {pulses*vdd} 1n 100p 100p 4.9n 10n)
 rfb fb_source fb 1k
 
-* Logic lines through kit buffers, on falling reference edges as the search moves them:
-* three bits of 3 precharge cycles, 16 pulses and a strobe, the first after 6 more cycles of
-* pumping. Releases at 96, 296 and 496 ns, strobes at 256, 456 and 656 ns, code steps at
-* 266 and 466 ns.
-ventrim en_trim_source 0 {vdd}
-xbentrim en_trim_source 0 0 vdd vdd en_trim sky130_fd_sc_hd__buf_2
-vprech prech_source 0 pwl(0 0 66n 0 66.1n {vdd} 96n {vdd} 96.1n 0
-+ 266n 0 266.1n {vdd} 296n {vdd} 296.1n 0 466n 0 466.1n {vdd} 496n {vdd} 496.1n 0)
+* Logic lines through kit buffers, on falling reference edges as the search moves them: three
+* bits of 3 precharge cycles, 16 pulses and a strobe, the first after 6 pulses of the replica
+* from its start. Releases at 66, 266 and 466 ns, strobes at 226, 426 and 626 ns.
+vprech prech_source 0 pwl(0 0 0.5n 0 0.6n {pulses*vdd} 66n {pulses*vdd} 66.1n 0
++ 236n 0 236.1n {pulses*vdd} 266n {pulses*vdd} 266.1n 0 436n 0 436.1n {pulses*vdd} 466n {pulses*vdd} 466.1n 0)
 xbprech prech_source 0 0 vdd vdd prech sky130_fd_sc_hd__buf_2
-vstrobe strobe_source 0 pwl(0 0 256n 0 256.1n {vdd} 266n {vdd} 266.1n 0
-+ 456n 0 456.1n {vdd} 466n {vdd} 466.1n 0 656n 0 656.1n {vdd})
+vstrobe strobe_source 0 pwl(0 0 226n 0 226.1n {pulses*vdd} 231n {pulses*vdd} 231.1n 0
++ 426n 0 426.1n {pulses*vdd} 431n {pulses*vdd} 431.1n 0 626n 0 626.1n {pulses*vdd})
 xbstrobe strobe_source 0 0 vdd vdd strobe sky130_fd_sc_hd__buf_2
-cwentrim en_trim 0 20f
 cwprech prech 0 20f
 cwstrobe strobe 0 20f
 
-* rep starts at the main pump's output, as the wake leaves it
-.nodeset v(rep)=0.9
-.ic v(rep)=0.9
+* Start where the pumps run: in the first run the main pump in test mode, its on gates lifted
+* about 0.8 vdd above the dump and the off gates at it; in the second the replica between two
+* pulses. The parked pump's gates sit at ground. An operating point alone leaves every gate off.
+.ic v(xpfd.q_up)=0 v(xpfd.q_dn)=0 v(rep)=0.9
+.ic v(xcore.xmain.gup_out)={(1 - pulses)*(0.9 + lift*vdd)} v(xcore.xmain.gdn_out)={(1 - pulses)*(0.9 + lift*vdd)}
++ v(xcore.xmain.gup_dump)={(1 - pulses)*0.9} v(xcore.xmain.gdn_dump)={(1 - pulses)*0.9}
+.ic v(xcore.xrep.gup_out)={pulses*0.9} v(xcore.xrep.gdn_out)={pulses*0.9}
++ v(xcore.xrep.gup_dump)={pulses*(0.9 + lift*vdd)} v(xcore.xrep.gdn_dump)={pulses*(0.9 + lift*vdd)}
 
 .save v(vdd) v(rep) v(vbuf) v(cmp) i(vout)
 
@@ -86,44 +120,54 @@ cwstrobe strobe 0 20f
 set num_threads=1
 set keep = "$curplot"
 
-* DC best code and the main pump's mismatch at it and either side
+* first run: the DC best code, then Iup - Idn at it and either side
 echo "chain: DC currents"
-option reltol=1e-5
-alter venrep dc = 0
-alter vtmup dc = $&supply
-alter vtmdn dc = $&supply
+option reltol=1e-4
+let dwell = 30n
+let read_span = 5n
+stop when time > 80n
+tran 10p 1u 0 1n
 .include measure/bestcode.ctl
-setplot $keep
 let code_best = $best_code
 let code_low = code_best - 1
 let code_high = code_best + 1
 foreach side low best high
   let code = code_$side
   set code = "$&code"
-  alter vcode dc = $code
-  op
-  let current = i(vout)
-  set point = "$curplot"
-  setplot $keep
-  let current_$side = {$point}.current
+  if probe_ends[code] < 0
+    alter vcode dc = $code
+    delete all
+    let until = time[length(time) - 1] + dwell
+    stop when time > $&until
+    resume
+    let probe_ends[code] = time[length(time) - 1]
+  end
+  let read_to = probe_ends[code]
+  let read_from = read_to - read_span
+  meas tran current avg i(vout) from=$&read_from to=$&read_to > /dev/null
+  let current_$side = current
   set code_$side = $code
 end
+set dc_run = "$curplot"
+setplot $keep
+foreach side low best high
+  let current_$side = {$dc_run}.current_$side
+end
 
-* three bits of the search at the three codes
-* A cycle's charge is a small difference of two 40 fC integrals, so the run holds trtol at 1.
+* second run: three bits of the search at the three codes
 echo "chain: bits at codes" $code_low $code_best $code_high
-option reltol=1e-4 trtol=1
-alter venrep dc = $&supply
-alter vtmup dc = 0
-alter vtmdn dc = 0
-alter vcode dc = $code_low
-alter @vcode[pwl] = [ 0 $code_low 266n $code_low 266.1n $code_best 466n $code_best 466.1n $code_high 1u $code_high ]
-tran 0.1n 662n 0 50p
+alterparam low=$code_low
+alterparam best=$code_best
+alterparam high=$code_high
+alterparam pulses=1
+reset
+option reltol=1e-4 trtol=3
+tran 10p 632n 0 0.5n
 set run = "$curplot"
 setplot $keep
-let release_low = 96n
-let release_best = 296n
-let release_high = 496n
+let release_low = 66n
+let release_best = 266n
+let release_high = 466n
 foreach side low best high
   let release_at = release_$side
   setplot $run

@@ -1,7 +1,15 @@
 * Mismatch breakdown of the replica's decision, one draw a run
 
 .csparam supply = {vdd}
-.option reltol=1e-4
+
+* The deck runs twice. In the first run (pulses = 0) both pumps start in test mode for their DC
+* currents, then the main pump pumps trim pulses, then the replica is held between two pulses
+* for the precharge release, the node's weight and the comparator's offset. In the second run
+* (pulses = 1) the replica pumps onto its free node at code best from the start, with the main
+* pump parked, as in the search.
+.param pulses = 0
+.param best = 32
+.param lift = 0.8
 
 * supply and the 10 uA reference
 vdd vdd 0 {vdd}
@@ -11,171 +19,273 @@ ibias bias_supply ibias 10u
 * bias block and pump core
 .include fixture/pumps.inc
 
-* PFD, with the search logic's clock input on ref
+* PFD in trim mode, with the search logic's clock input on ref
 xpfd vdd 0 ref fb trim_mode en_rep tm_up tm_dn ibn_dly clk up upb dn dnb rup_pfd rupb_pfd rdn_pfd rdnb_pfd pfd
 xclock clk 0 0 vdd vdd clock sky130_fd_sc_hd__clkbuf_1
 
-* Steer the replica for its DC reads. With en_rep low the PFD parks its four gates at known
-* rails, and these sources move them to both currents into rep. They are 0 V in every transient.
-vforce_rup rup rup_pfd 0
-vforce_rupb rupb rupb_pfd 0
-vforce_rdn rdn rdn_pfd 0
-vforce_rdnb rdnb rdnb_pfd 0
+* Force the replica's lines in the first run, on top of the four that the PFD holds low while
+* en_rep is low: test mode (rup and rdn high) for the DC reads, then between two pulses (rupb
+* and rdnb high) once vforce is stepped to 0. Nothing is forced in the second run.
+vforce force_source 0 {(1 - pulses)*vdd}
+rforce force_source force_test 1k
+cforce force_test 0 50f
+bforce force_idle 0 v = {(1 - pulses)*vdd} - v(force_test)
+eforce_rup rup rup_pfd force_test 0 1
+eforce_rdn rdn rdn_pfd force_test 0 1
+eforce_rupb rupb rupb_pfd force_idle 0 1
+eforce_rdnb rdnb rdnb_pfd force_idle 0 1
 
-* replica node, buffer and comparator as in the macro
+* replica node, buffer and comparator as in the macro, the replica pumping onto rep
+vrepi rep_pump rep 0
 xrepnode vdd 0 rep vbuf prech en_trim repnode
 xbuffer vdd 0 cpout vbuf ibn_buf en_trim buffer
 xcomparator vdd 0 rep vbuf strobe ibn_cmp en_trim cmp comparator
 xcmpin cmp 0 0 vdd vdd cmp_logic sky130_fd_sc_hd__buf_1
 cwcmp cmp 0 20f
 
-* main output held at 0.9 V; replica output through an ammeter onto rep
+* main output held at 0.9 V
 vout cpout 0 0.9
-vrepi rep_pump rep 0
 
-* hold rep at 0.9 V through a bench switch for the DC and pulse reads
+* For the DC reads a bench switch holds rep at 0.9 V, as vout holds cpout.
 vhold hold 0 0.9
-vholdon hold_on 0 pwl(0 1 4n 1 4.1n 0)
+vholdon hold_on 0 {1 - pulses}
 shold rep hold hold_on 0 hold_switch
 .model hold_switch sw vt=0.5 vh=0.1 ron=10 roff=1e12
 
-* static lines, altered between the analyses
-vmode trim_mode 0 {vdd}
-venrep en_rep 0 0
-vtmup tm_up 0 {vdd}
-vtmdn tm_dn 0 {vdd}
-vboost boost 0 {vdd}
-vhalf half_r 0 0
-
-* code from one source: bit k of v(codev)
-vcode codev 0 32
-bcode0 code0 0 v = {vdd} * (floor(v(codev)/1 + 1e-3) - 2*floor(v(codev)/2 + 1e-3))
-bcode1 code1 0 v = {vdd} * (floor(v(codev)/2 + 1e-3) - 2*floor(v(codev)/4 + 1e-3))
-bcode2 code2 0 v = {vdd} * (floor(v(codev)/4 + 1e-3) - 2*floor(v(codev)/8 + 1e-3))
-bcode3 code3 0 v = {vdd} * (floor(v(codev)/8 + 1e-3) - 2*floor(v(codev)/16 + 1e-3))
-bcode4 code4 0 v = {vdd} * (floor(v(codev)/16 + 1e-3) - 2*floor(v(codev)/32 + 1e-3))
-bcode5 code5 0 v = {vdd} * (floor(v(codev)/32 + 1e-3) - 2*floor(v(codev)/64 + 1e-3))
-
-* in-phase clocks through 1 kohm with 100 ps edges
-vref ref_source 0 pulse(0 {vdd} 1n 100p 100p 4.9n 10n)
-rref ref_source ref 1k
-vfb fb_source 0 pulse(0 {vdd} 1n 100p 100p 4.9n 10n)
-rfb fb_source fb 1k
-
-* logic lines through kit buffers with 100 ps edges: awake from the start, precharge from
-* 5 to 45 ns, strobes every 10 ns from 105 ns
+* static lines through 1 kohm: in the first run both pumps run and the PFD drives the main
+* pump; in the second the main pump is parked and the PFD drives the replica
 ventrim en_trim_source 0 {vdd}
-xbentrim en_trim_source 0 0 vdd vdd en_trim sky130_fd_sc_hd__buf_2
-vprech prech_source 0 pwl(0 0 5n 0 5.1n {vdd} 45n {vdd} 45.1n 0)
-xbprech prech_source 0 0 vdd vdd prech sky130_fd_sc_hd__buf_2
-vstrobe strobe_source 0 pulse(0 {vdd} 105n 100p 100p 4.9n 10n)
-xbstrobe strobe_source 0 0 vdd vdd strobe sky130_fd_sc_hd__buf_2
+rentrim en_trim_source en_trim 1k
+vmode mode_source 0 {vdd}
+rmode mode_source trim_mode 1k
+venrep en_rep_source 0 {pulses*vdd}
+renrep en_rep_source en_rep 1k
+venmain en_main_source 0 {(1 - pulses)*vdd}
+renmain en_main_source en_main 1k
+venreplica en_replica_source 0 {vdd}
+renreplica en_replica_source en_replica 1k
 cwentrim en_trim 0 20f
+cwenrep en_rep 0 20f
+cwenmain en_main 0 20f
+cwenreplica en_replica 0 20f
+
+* test mode and the replica's half cell, switched on the first run's stops
+vtm tm_source 0 {(1 - pulses)*vdd}
+xbtm tm_source 0 0 vdd vdd tm_up sky130_fd_sc_hd__buf_2
+rtm tm_up tm_dn 10
+vhalf half_source 0 0
+rhalf half_source half_r 1k
+cwhalf half_r 0 20f
+
+* code from one source through 1 kohm: bit k of v(codev)
+vcode codev 0 {best}
+bcode0 code0_source 0 v = {vdd} * (floor(v(codev)/1 + 1e-3) - 2*floor(v(codev)/2 + 1e-3))
+bcode1 code1_source 0 v = {vdd} * (floor(v(codev)/2 + 1e-3) - 2*floor(v(codev)/4 + 1e-3))
+bcode2 code2_source 0 v = {vdd} * (floor(v(codev)/4 + 1e-3) - 2*floor(v(codev)/8 + 1e-3))
+bcode3 code3_source 0 v = {vdd} * (floor(v(codev)/8 + 1e-3) - 2*floor(v(codev)/16 + 1e-3))
+bcode4 code4_source 0 v = {vdd} * (floor(v(codev)/16 + 1e-3) - 2*floor(v(codev)/32 + 1e-3))
+bcode5 code5_source 0 v = {vdd} * (floor(v(codev)/32 + 1e-3) - 2*floor(v(codev)/64 + 1e-3))
+rcode0 code0_source code0 1k
+rcode1 code1_source code1 1k
+rcode2 code2_source code2 1k
+rcode3 code3_source code3 1k
+rcode4 code4_source code4 1k
+rcode5 code5_source code5 1k
+cwcode0 code0 0 20f
+cwcode1 code1 0 20f
+cwcode2 code2 0 20f
+cwcode3 code3 0 20f
+cwcode4 code4 0 20f
+cwcode5 code5 0 20f
+
+* In-phase clocks through 1 kohm with 100 ps edges. The first run starts and stops them with
+* vclocks on stops in the low half of a cycle; the second runs them from the start.
+vclock clock_pulse 0 pulse(0 {vdd} 1n 100p 100p 4.9n 10n)
+vclocks clocks_on 0 {pulses}
+bclock clock_source 0 v = v(clock_pulse) * v(clocks_on)
+rref clock_source ref 1k
+rfb clock_source fb 1k
+
+* precharge through a kit buffer, switched on the first run's stops
+vprech prech_source 0 0
+xbprech prech_source 0 0 vdd vdd prech sky130_fd_sc_hd__buf_2
 cwprech prech 0 20f
+
+* strobes every 10 ns through a kit buffer while vstrobe is 1
+vstrobe_pulse strobe_pulse 0 pulse(0 {vdd} 1n 100p 100p 4.9n 10n)
+vstrobe strobe_on 0 0
+bstrobe strobe_source 0 v = v(strobe_pulse) * v(strobe_on)
+xbstrobe strobe_source 0 0 vdd vdd strobe sky130_fd_sc_hd__buf_2
 cwstrobe strobe 0 20f
 
-* 0.8 fC onto rep from 70 to 90 ns, to weigh the node
-ical 0 rep pwl(0 0 70n 0 70.1n 40n 90n 40n 90.1n 0)
+* 160 nA onto rep for 5 ns (0.8 fC) to weigh the node, switched on stops
+ical 0 rep 0
 
-* Offset search: from 100 ns a current into rep pushes against the comparator's last
-* decision, 1.8 mV a strobe at first and shrinking with a 50 ns time constant to a floor of
-* 0.1 mV, so rep - vbuf dithers ever closer about the offset. The floor keeps it crossing
-* both thresholds of a comparator with hysteresis. The source is the measurement, not a block.
-vsearch search 0 pwl(0 0 100n 0 100.1n 1)
-bsearch 0 rep i = v(search) * 40n * (exp(-max(time - 100n, 0)/50n) + 0.06) * (1 - 2*v(cmp)/{vdd})
+* Offset search: from search_start a current into rep pushes against the comparator's last
+* decision, 1.9 mV a strobe on the 0.27 pF node at first and shrinking with a 30 ns time
+* constant to a floor of 0.4 mV, so rep - vbuf dithers ever closer about the offset. The floor
+* keeps it crossing both thresholds of a comparator with 1 to 2 mV of hysteresis within the
+* last 10 strobes. The source is the measurement, not a block.
+vsearch search 0 0
+vsearch_start search_start 0 0
+bsearch 0 rep i = v(search) * 40n * (exp(-max(time - v(search_start), 0)/30n) + 0.25) * (1 - 2*v(cmp)/{vdd})
+
+* Start where the pumps run. In the first run both are in test mode, their on gates lifted about
+* 0.8 vdd above the dump and the off gates at it; in the second the replica sits between two
+* pulses and the main pump is parked. An operating point alone leaves every gate off.
+.ic v(xpfd.q_up)=0 v(xpfd.q_dn)=0 v(rep)=0.9
+.ic v(xcore.xmain.gup_out)={(1 - pulses)*(0.9 + lift*vdd)} v(xcore.xmain.gdn_out)={(1 - pulses)*(0.9 + lift*vdd)}
++ v(xcore.xmain.gup_dump)={(1 - pulses)*0.9} v(xcore.xmain.gdn_dump)={(1 - pulses)*0.9}
+.ic v(xcore.xrep.gup_out)={0.9 + (1 - pulses)*lift*vdd} v(xcore.xrep.gdn_out)={0.9 + (1 - pulses)*lift*vdd}
++ v(xcore.xrep.gup_dump)={0.9 + pulses*lift*vdd} v(xcore.xrep.gdn_dump)={0.9 + pulses*lift*vdd}
 
 .save v(vdd) v(rep) v(vbuf) v(cmp) v(up) v(upb) v(dn) v(dnb) v(rup) v(rupb) v(rdn) v(rdnb)
-+ i(vout) i(vrepi)
++ v(xcore.dump_r) i(vout) i(vrepi)
 
 .control
 set num_threads=1
 set keep = "$curplot"
 
-* DC: main through its test mode, replica through the forcing sources, rep held
+* first run: code 32 settles in 80 ns, then the best code is searched and read
 echo "mismatch: DC currents"
-option reltol=1e-5
-alter vforce_rup dc = $&supply
-alter vforce_rupb dc = -$&supply
-alter vforce_rdn dc = $&supply
-alter vforce_rdnb dc = -$&supply
+option reltol=1e-4
+let dwell = 30n
+let read_span = 5n
+stop when time > 80n
+tran 10p 1u 0 1n
 .include measure/bestcode.ctl
-setplot $keep
-let best_code = $best_code
 
-* DC currents at the best code and at 32; the replica decides with its half cell off
+* both pumps and the replica's follower at the best code and at 32, from the search's reads
 foreach code $best_code 32
-  alter vcode dc = $code
-  alter vhalf dc = 0
-  op
-  let main_$code = i(vout)
-  let rep_$code = i(vrepi)
-  set point = "$curplot"
-  setplot $keep
-  let main_dc_$code = {$point}.main_$code
-  let rep_dc_$code = {$point}.rep_$code
+  let read_to = probe_ends[$code]
+  let read_from = read_to - read_span
+  meas tran main_at avg i(vout) from=$&read_from to=$&read_to > /dev/null
+  meas tran rep_at avg i(vrepi) from=$&read_from to=$&read_to > /dev/null
+  let main_$code = main_at
+  let rep_$code = rep_at
 end
+let follower = v(xcore.dump_r) - v(rep)
+let read_to = probe_ends[$best_code]
+let read_from = read_to - read_span
+meas tran rep_follower avg follower from=$&read_from to=$&read_to > /dev/null
+
+* the replica at the best code with its half cell on, as in the main pump
 alter vcode dc = $best_code
 alter vhalf dc = $&supply
-op
-let full = i(vrepi)
-set point = "$curplot"
-setplot $keep
-let rep_full = {$point}.full
-let main_best = main_dc_$best_code
-let rep_best = rep_dc_$best_code
-let main_32 = main_dc_32
-let rep_32 = rep_dc_32
+delete all
+let until = time[length(time) - 1] + dwell
+stop when time > $&until
+resume
+let read_to = time[length(time) - 1]
+let read_from = read_to - read_span
+meas tran rep_full avg i(vrepi) from=$&read_from to=$&read_to > /dev/null
 
-* trim pulses in periodic steady state at the best code, outputs held
-* The charge a cycle is a small difference of two 40 fC integrals. At the default trtol of 7
-* it came out 0.08 fC off a run at ten times tighter tolerances; at trtol 1 it agrees
-* within 0.005 fC.
-echo "mismatch: trim pulses at code" $best_code
-option reltol=1e-4 trtol=1
+* Start the clocks in the low half of a cycle and leave test mode, then read the main pump's
+* sixth pulse.
+echo "mismatch: trim pulses of the main pump at code" $best_code
 alter vhalf dc = 0
-alter vforce_rup dc = 0
-alter vforce_rupb dc = 0
-alter vforce_rdn dc = 0
-alter vforce_rdnb dc = 0
-alter vtmup dc = 0
-alter vtmdn dc = 0
-alter venrep dc = $&supply
-alter @vholdon[pwl] = [ 0 1 1u 1 ]
-alter @vstrobe[pulse] = [ 0 0 105n 100p 100p 4.9n 10n ]
-alter @vsearch[pwl] = [ 0 0 1u 0 ]
-let pulse_from = 120n
+let until = 10n*floor(read_to/10n) + 17n
+delete all
+stop when time > $&until
+resume
+alter vtm dc = 0
+alter vclocks dc = 1
+let pulse_from = 10n*ceil(time[length(time) - 1]/10n) + 50n
 let pulse_period = 10n
-tran 10p 130n 110n 50p
+let until = pulse_from + pulse_period
+delete all
+stop when time > $&until
+resume
+set up_line = up
+set dn_line = dn
+set ammeter = vout
 .include measure/pulse.ctl
-set point = "$curplot"
-setplot $keep
-foreach name main_up_width main_dn_width rep_up_width rep_dn_width main_charge rep_charge rep_charge_drift
-  let $name = {$point}.$name
-end
 
-* release, weighing and offset search, clocks still and the replica parked
+* Stop the clocks in the low half of the next cycle, hold the replica between two pulses and
+* precharge its free node for three cycles.
 echo "mismatch: release and offset search"
-alter venrep dc = 0
-alter vtmup dc = $&supply
-alter vtmdn dc = $&supply
-alter @vref[pulse] = [ 0 0 1n 100p 100p 4.9n 10n ]
-alter @vfb[pulse] = [ 0 0 1n 100p 100p 4.9n 10n ]
-alter @vholdon[pwl] = [ 0 1 4n 1 4.1n 0 ]
-alter @vstrobe[pulse] = [ 0 $&supply 105n 100p 100p 4.9n 10n ]
-alter @vsearch[pwl] = [ 0 0 100n 0 100.1n 1 ]
-let release_read = 65n
-let cal_charge = 0.8f
-let cal_read = 95n
-let search_from = 205n
-let search_to = 305n
-tran 0.1n 305n 0 0.5n
-.include measure/release.ctl
-set point = "$curplot"
-setplot $keep
-foreach name release node_cap offset hysteresis
-  let $name = {$point}.$name
-end
+let until = pulse_from + pulse_period + 7n
+delete all
+stop when time > $&until
+resume
+alter vclocks dc = 0
+alter vforce dc = 0
+alter vholdon dc = 0
+alter vprech dc = $&supply
+let until = time[length(time) - 1] + 30n
+delete all
+stop when time > $&until
+resume
 
+* release, weigh the node 21 to 26 ns later and start the offset search at 30 ns
+alter vprech dc = 0
+let release_at = time[length(time) - 1]
+let release_read = release_at + 20n
+let cal_charge = 0.8f
+let cal_read = release_at + 28n
+let until = release_at + 21n
+delete all
+stop when time > $&until
+resume
+alter ical dc = 160n
+let until = release_at + 26n
+delete all
+stop when time > $&until
+resume
+alter ical dc = 0
+let until = release_at + 30n
+delete all
+stop when time > $&until
+resume
+let search_start = time[length(time) - 1]
+alter vsearch_start dc = $&search_start
+alter vsearch dc = 1
+alter vstrobe dc = 1
+let search_from = search_start + 30n
+let search_to = search_start + 130n
+delete all
+stop when time > $&search_to
+resume
+.include measure/release.ctl
+let leak_from = release_at + 10n
+meas tran rep_leak avg i(vrepi) from=$&leak_from to=$&release_read > /dev/null
+
+* keep the first run's figures
+set first_run = "$curplot"
+setplot $keep
+let best_code = $best_code
+foreach name main_$best_code main_32 rep_$best_code rep_32 rep_full rep_follower release node_cap offset hysteresis rep_leak
+  let $name = {$first_run}.$name
+end
+let main_best = main_$best_code
+let rep_best = rep_$best_code
+let main_up_width = {$first_run}.up_width
+let main_dn_width = {$first_run}.dn_width
+let main_charge = {$first_run}.charge
+
+* second run: the replica pumps onto its free node; the seventh pulse is read
+echo "mismatch: trim pulses of the replica at code" $best_code
+alterparam best=$best_code
+alterparam pulses=1
+reset
+option reltol=1e-4 trtol=1
+tran 10p 70n 0 0.2n
+let pulse_from = 60n
+let pulse_period = 10n
+set up_line = rup
+set dn_line = rdn
+set ammeter = vrepi
+.include measure/pulse.ctl
+set second_run = "$curplot"
+setplot $keep
+let rep_up_width = {$second_run}.up_width
+let rep_dn_width = {$second_run}.dn_width
+let rep_charge = {$second_run}.charge
+let rep_charge_drift = {$second_run}.charge_drift
+
+let rep_follower_mv = 1e3*rep_follower
+let rep_leak_na = 1e9*rep_leak
+print rep_follower_mv rep_leak_na
 .include measure/mismatch.ctl
 quit
 .endc

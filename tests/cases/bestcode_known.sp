@@ -1,12 +1,18 @@
 * Best code of a made-up pump whose mismatch crosses zero at code 40.3
 * expect best_code 40
 
+* The pin current follows the code through a 5 ns lag, so a read that comes too early is off.
 vcode codev 0 32
-rcode codev 0 1k
+rcode codev lagged 5k
+clag lagged 0 1p
 vout out 0 0
-bpin 0 out i = (v(codev) - 40.3)*0.1u
+bpin 0 out i = (v(lagged) - 40.3)*0.1u
 
 .control
+let dwell = 30n
+let read_span = 5n
+stop when time > 50n
+tran 0.1n 1u 0 1n
 .include ../../benches/measure/bestcode.ctl
 print best_code
 quit 0

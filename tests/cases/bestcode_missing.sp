@@ -2,11 +2,16 @@
 * expect failure
 
 vcode codev 0 32
-rcode codev 0 1k
+rcode codev lagged 5k
+clag lagged 0 1p
 rout out 0 1k
-bpin 0 out i = (v(codev) - 40.3)*0.1u
+bpin 0 out i = (v(lagged) - 40.3)*0.1u
 
 .control
+let dwell = 30n
+let read_span = 5n
+stop when time > 50n
+tran 0.1n 1u 0 1n
 .include ../../benches/measure/bestcode.ctl
 print best_code
 quit 0

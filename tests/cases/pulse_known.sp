@@ -28,17 +28,25 @@ irep 0 repo pwl(0 0 111n 0 111.01n -0.4u 113n -0.4u 113.01n 0 121n 0 121.01n -0.
 vrepi repo 0 0
 
 .control
-let pulse_from = 120n
-let pulse_period = 10n
 tran 5p 130n 0 5p
+let pulse_period = 10n
+let pulse_from = 120n
+set up_line = up
+set dn_line = dn
+set ammeter = vout
 .include ../../benches/measure/pulse.ctl
-let main_up_ns = 1e9*main_up_width
-let main_dn_ns = 1e9*main_dn_width
-let rep_up_ns = 1e9*rep_up_width
-let rep_dn_ns = 1e9*rep_dn_width
-let main_fc = 1e15*main_charge
-let rep_fc = 1e15*rep_charge
-let drift_fc = 1e15*rep_charge_drift
+let main_up_ns = 1e9*up_width
+let main_dn_ns = 1e9*dn_width
+let main_fc = 1e15*charge
+let pulse_from = 120n
+set up_line = rup
+set dn_line = rdn
+set ammeter = vrepi
+.include ../../benches/measure/pulse.ctl
+let rep_up_ns = 1e9*up_width
+let rep_dn_ns = 1e9*dn_width
+let rep_fc = 1e15*charge
+let drift_fc = 1e15*charge_drift
 print main_up_ns main_dn_ns rep_up_ns rep_dn_ns main_fc rep_fc drift_fc
 quit 0
 .endc

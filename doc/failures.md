@@ -121,8 +121,44 @@ Fix: the bench runs at reltol 1e-4 with the time step held to 20 ps.
 ## Whole macro
 
 - The first macro run read the copy's code sweep 25 ns a code, and its best code came out one to
-  two codes high, because a code step of the pump settles with a 25 ns time constant. Fix: the
-  copy sweeps codes 16 to 47 at 50 ns a code, and the measure fails if the best lies at the edge.
+  two codes high, because a code step of the pump settles with a 25 ns time constant. The copy
+  then swept 50 ns a code and read each code 48 ns after its step, which still read every code
+  low. At tt it named 29, while the DC sweep of the same pump gives -0.19 % at 28 and +0.31 % at
+  29. The copy was also a second core, an independent mismatch draw, so under mismatch it did
+  not answer for the pump that was trimmed. Fix: the copy is gone. After the residual, with the
+  clocks stopped, the bench forces one code at a time on the macro's own main pump through
+  code_frc and code_in, reads each code 100 ns after its step, and walks from the trimmed code to
+  the sign change of the pin current.
+- The residual was read 190 ns after the change to test mode, before the pump had settled. With
+  code 28 forced from reset the pin read -0.27 % 200 ns into test mode and -0.19 % 400 ns in,
+  against -0.189 % at DC. Fix: the clocks stop when test mode starts, and the residual is read
+  no earlier than 450 ns in (see below for the later reads after a trim). The blocks bench
+  `forced` holds the 450 ns read, and a read 100 ns after a one-code step, within 0.05 % of
+  20 uA of the operating point at that code (0.013 %, 0.037 % and 0.010 % at tt, ss_cold and
+  ff_hot).
+- The code sweep's first step raised code_frc together with code_in. In one mismatch sample at
+  tt the logic saw code_frc first and forced code 0 for an instant ("code forced to 0" in the
+  log) before the new code arrived. Fix: code_in is preset to the trimmed code 2 ns before
+  code_frc rises, so the pins hold that code whichever input arrives first.
+- After a trim the first cut's residual does not settle at 450 ns into test mode. At tt, code 28
+  read -0.192 % at 250 ns, -0.126 % at 550 ns, and came back to -0.181 % only at 1450 ns, against
+  -0.189 % at DC. Without raised drive after done the bias lines recover over microseconds
+  (changes review C3). Under one mismatch draw (seed 3, tt) the code sweep's first reads still
+  carried 0.09 % of this drift: 28 read -0.197 % and 29 +0.295 %, where the DC sweep of the same
+  run gives -0.288 % and +0.205 %, so the sweep named 28 instead of 29. Fix: the residual is read
+  every 100 ns from 250 ns into test mode until two successive steps move it by 1 nA (0.005 % of
+  20 uA) or less, at most 2.5 us in, and the code sweep starts from there. The first cut then
+  settles 1350 ns, 950 ns and 1450 ns into test mode at tt, ss_cold and ff_hot. In the same two
+  runs the residual and every sweep read lie within 0.033 % of the DC sweep, and the sweep names
+  the DC best code (28 at tt, 29 for seed 3).
+- A DC sweep of the macro's pump after the transient, in the same run, would keep its mismatch
+  draw, but the co-simulated logic does not survive a second analysis. Icarus reports that the
+  VVP simulation has already run, d_cosim warns of mismatched input counts (11/0) and holds its
+  outputs low, and signoff voids a run on that message. The logic is not evaluated at an
+  operating point either: code_frc with a code on code_in gave code 0. Fix: the code sweep is a
+  static phase of the same transient, paused and resumed with `stop` and `resume`, which keeps
+  the co-simulator running. The `forced` bench takes its DC reference from the transient's own
+  operating point, where bench switches hold the code pins.
 - Off trim bits went to ground, so their drains swung 1.45 V at every code change and kicked vbp.
   Fix: off bits go to a node that a small cascode holds near the source node.
 - The replica was parked during precharge and started its 16 pulses from a cold state; the first
@@ -188,3 +224,117 @@ split-cascode charge follows the dump voltage. The same fix removes the divider.
 - The release error read 0.29 mV when the buffer had been enabled only 58 ns before the release,
   against 0.02 mV with the buffer settled. Fix: the deck holds en_trim from the start, as the
   macro's wake of 28 cycles does.
+
+## Pump rebuild
+
+The rebuilt pump has one cascode a source, NMOS steering switches at the cascode's drain with
+bootstrapped gates, and a dump held at the output by a follower. Figures are from scratch
+ngspice runs of the schematic at typical unless a corner is named.
+
+- A bootstrapped gate holds charge and nothing else, so an operating point leaves every steering
+  gate near ground and the pump carries no current in a DC analysis. The code sweep, compliance
+  and charge benches became settled transients. Started from the operating point, the pump's
+  first edge then kicked the bias lines, and the pin current took about 2 us to settle to
+  0.005 %. Fix: the benches start in test mode with `.ic` on the four steering gates at the
+  levels that their bootstraps hold (the on gates 0.93 vdd above the dump, the off gates at it),
+  which makes the operating point the running pump's. The current settles within 100 ns.
+- With a held output in that static state, trapezoidal integration rang by several microamps
+  from one time point to the next, although its average was right. Fix: Gear integration in the
+  static benches.
+- The first power-down parked the replica alone. Its sources went from Vds = 0 back to
+  saturation at the start of the trim and took 0.66 pC of channel charge from vbp and 0.37 pC
+  from vbn. Both lines moved by 18 to 40 mV, every current rose by about 15 %, and the lines took
+  about 1 us to recover, against a search whose first bit starts 30 cycles later. Fix: the main
+  pump parks at the same moment as the replica starts, so the same devices give back the same
+  charge. The first parked state took 100 ns to reach Vds = 0, because the sources' gate-to-drain
+  capacitance in triode is about 4 pF, and the imbalance in time still left 2 mV on vbp. Pull-up
+  and pull-down devices now take the parked pump's source and sink nodes to the rails within a
+  few nanoseconds, and both pumps' charges on vbp agree within 0.02 fC over 100 ns with ideal
+  lines.
+- A parked pump whose PFD lines were held low still turned on its down switch to out, because
+  the switch's source fell with the stopped sink while its gate sat at the dump. Fix: four clamps
+  hold every steering gate at ground while the pump is parked.
+- A one-stage follower of 100 uS left the dump 32 mV from out at code 0 or 63, where the dump
+  carries 3.2 uA, and each switch node then carries about 30 fF x 32 mV onto out a pulse. Fix: a
+  two-stage Miller follower; the dump tracks out within 0.25 mV at both codes.
+- The two-stage follower, started with the pump, pulled the dump to ground: its Miller capacitor
+  had been charged to vdd, its output sink came on at once and its output stage, 80 um of L 4
+  PMOS, took 500 ns to turn on. The replica then carried up to 90 fC a cycle wrong for 25 cycles.
+  Fix: the follower has its own enable and starts 6 cycles before the pump, with the dump tied to
+  out by a transmission gate until the pump starts; the Miller capacitor is emptied onto the dump
+  while the follower is off, and the output device is 10/0.5.
+- The compliance bench first read each current alone by parking the other pair with both of its
+  lines low. The parked down switch to out then turned on, as in the clamp case above, and the up
+  current read 0 to 4 uA. Fix: each current is read with the other steered to the dump, as tm_up
+  or tm_dn alone leaves it, and the follower's output sink is 25 uA so that it takes a whole
+  20 uA.
+
+## Benches of the rebuilt pump
+
+- `alter @vhold$bit[pwl]` in a foreach loop did nothing: ngspice read `$bit[pwl]` as an element
+  of a list named bit. The compliance bench held the wrong code for its best-code sweep. Fix:
+  `@vhold{$bit}[pwl]`.
+- A B-source clock in the linearity deck used the control section's `supply` parameter, which the
+  netlist does not know. Fix: `{vdd}`.
+
+## Drawn core
+
+- The unit array's end dummies shared the vbp gate sheet, and the sink rows' end fingers the vbn
+  strap. LVS kept them as extra devices, because signoff drops a dummy only when all its
+  terminals share one net. Fix: the unit dummies stand beyond the vbp contacts on their own poly
+  tied to vdd, the sink's end fingers have their gates on vss, and the replica's bit 0 takes the
+  slot that a half turn gives the main's, so that no dummy is left inside the array.
+- Two rows of MIM capacitors stacked at the top of a column let the m4 verticals of the upper
+  row's nets run through the lower row's plates, a short that Magic reported only as met4.5a.
+  Fix: a vertical may not pass a row of caps, and keeps 0.75 um from the cap stubs of the
+  channel where it ends.
+- Two rows that share a channel put an m2 stub from below and one from above on the same x,
+  and where the lower pin's track lay above the upper pin's the stubs overlapped: code1 to
+  code5, the outputs and the bootstrap nets came out as one net. Fix: the track assignment
+  places the lower pin's net under the upper pin's wherever their stubs meet.
+- The code lines ran beside the bias lines across the channel under the unit array (9 fF from
+  code5 onto vbn, 16 fF from code4 onto vbnc). Each code step kicked the 13 pF sink gate line,
+  and the code steps at 16, 32 and 48 read 0.14, -0.01 and 0.05 %. Fix: that channel carries the
+  bias lines between supply tracks, and the m4 verticals of the bias lines keep the slots beside
+  them empty. What is left is under 1.2 fF.
+- A code step on the drawn core settles over several hundred ns, against 30 ns on the schematic,
+  so 30 ns a code gave steps of 0.15 to 0.85 % at typical. The bit nodes carry 30 to 180 fF of
+  wiring, and each one moves by the 0.1 V between sp and boff when its bit is steered. The
+  charge goes through the cascodes, whose bias lines then recover slowly. With every wiring
+  capacitor removed the extracted devices give 0.499 to 0.501 %. m1 shields between the unit
+  columns cut the coupling of the bit tracks onto vbp by a third (12 to 8 fF for bit 5), which
+  did not change the settling. The core's bench holds each code 1 us (smallest step 0.489 % at
+  typical). Open: the trim search changes the code and then counts 16 pulses, so the search
+  timing must be checked on the merged netlist, and whether boff can sit nearer sp.
+- With `extracted` set, `signoff extract` writes the project's own netlist to
+  `build/extracted/cp_core.spice`, so the merge read its own earlier output. Fix: `make
+  extracted` runs the extraction with `-D merged=`, which leaves the key empty.
+- Magic exits with status 0 when its script stops on an error. Fix: `make layout` removes the
+  old output first and checks that the GDS was written.
+
+## Logic flow
+
+- With the stock clock tree settings, CTS built the tree of clkbuf_16 and put a chain of three
+  delay buffers on the free-running branch to match the latency behind the clock gate. Nine
+  clkbuf_16 toggling at 100 MHz drew about 100 uA at typical in normal mode, five times the
+  logic's allowance. Fix: `flow/config.mk` gives CTS only clkbuf_1 and clkbuf_2, no latency
+  balancing and no dummy loads. Normal mode is now 22.6 uA, of which the five synchroniser flops
+  and the clock gate take 12.7 uA.
+- The first routed run missed setup at the slow corner by 0.37 ns on cmp into the trial
+  register. buffer_ports had put clkdlybuf4s15_1, a delay cell, on every port, which cost 0.53 ns
+  on cmp, and the comparator was budgeted at 2 ns where its own row allows 1.5 ns (it decides in
+  1.11 ns at ss_cold). Fix: the port buffers are buf_2, and the budget of cmp is 3.0 ns from the
+  clock at the strobe flop. The slack is now 0.36 ns.
+
+- `set xtrtol=7` in the macro bench moved the trimmed code at tt from 28 to 25: bit 2 at trial
+  code 28 came out the other way. xtrtol 3 gave 29 (bit 0 at trial code 29) and 4 gave 27, while
+  2 gave 28, the same as the default (trtol held at 1) and as a run at ten times tighter
+  tolerances (reltol 1e-4, abstol 1e-13, vntol 1e-7, chgtol 1e-15, a 25 ps largest step). The
+  replica's signal at the last trial codes is a fraction of an LSB, and a looser truncation-error
+  control moves it by that much. Fix: the macro bench holds xtrtol at 2 until done and raises it
+  to 7 only after done, where no replica charge is integrated. The supply currents then read
+  1.0 uA and 0.6 uA above the tight run, and the residual and code sweep within 0.001 % of it.
+- A shorter settling time in the linearity and charge benches (1.5 cycles instead of 3.5, and
+  70 ns instead of 140 ns) was tried to save time: the INL moved from 3.23 % to 3.43 % and the
+  switching charge from 2.53 fC to 2.75 fC at tt, so neither is settled that early and both
+  benches keep their settling times.

@@ -59,7 +59,7 @@ cwenreplica en_replica 0 20f
 cwhalf half_r 0 20f
 
 * Code through kit buffers. The first run steps vcode on its stops, and bit k of v(codev) is
-* formed at once. The second steps each bit from low to best and high at 236 and 436 ns; a
+* formed at once. The second steps each bit from low to best and high at 196 and 396 ns; a
 * ramped v(codev) would carry the floor steps into the time step and stall a tight run.
 vcode codev 0 {(1 - pulses)*32}
 bcode0 code0_dc 0 v = {vdd} * (floor(v(codev)/1 + 1e-3) - 2*floor(v(codev)/2 + 1e-3))
@@ -68,12 +68,12 @@ bcode2 code2_dc 0 v = {vdd} * (floor(v(codev)/4 + 1e-3) - 2*floor(v(codev)/8 + 1
 bcode3 code3_dc 0 v = {vdd} * (floor(v(codev)/8 + 1e-3) - 2*floor(v(codev)/16 + 1e-3))
 bcode4 code4_dc 0 v = {vdd} * (floor(v(codev)/16 + 1e-3) - 2*floor(v(codev)/32 + 1e-3))
 bcode5 code5_dc 0 v = {vdd} * (floor(v(codev)/32 + 1e-3) - 2*floor(v(codev)/64 + 1e-3))
-vcode0_run code0_source code0_dc pwl(0 {pulses*vdd*bit(low, 0)} 236n {pulses*vdd*bit(low, 0)} 236.1n {pulses*vdd*bit(best, 0)} 436n {pulses*vdd*bit(best, 0)} 436.1n {pulses*vdd*bit(high, 0)})
-vcode1_run code1_source code1_dc pwl(0 {pulses*vdd*bit(low, 1)} 236n {pulses*vdd*bit(low, 1)} 236.1n {pulses*vdd*bit(best, 1)} 436n {pulses*vdd*bit(best, 1)} 436.1n {pulses*vdd*bit(high, 1)})
-vcode2_run code2_source code2_dc pwl(0 {pulses*vdd*bit(low, 2)} 236n {pulses*vdd*bit(low, 2)} 236.1n {pulses*vdd*bit(best, 2)} 436n {pulses*vdd*bit(best, 2)} 436.1n {pulses*vdd*bit(high, 2)})
-vcode3_run code3_source code3_dc pwl(0 {pulses*vdd*bit(low, 3)} 236n {pulses*vdd*bit(low, 3)} 236.1n {pulses*vdd*bit(best, 3)} 436n {pulses*vdd*bit(best, 3)} 436.1n {pulses*vdd*bit(high, 3)})
-vcode4_run code4_source code4_dc pwl(0 {pulses*vdd*bit(low, 4)} 236n {pulses*vdd*bit(low, 4)} 236.1n {pulses*vdd*bit(best, 4)} 436n {pulses*vdd*bit(best, 4)} 436.1n {pulses*vdd*bit(high, 4)})
-vcode5_run code5_source code5_dc pwl(0 {pulses*vdd*bit(low, 5)} 236n {pulses*vdd*bit(low, 5)} 236.1n {pulses*vdd*bit(best, 5)} 436n {pulses*vdd*bit(best, 5)} 436.1n {pulses*vdd*bit(high, 5)})
+vcode0_run code0_source code0_dc pwl(0 {pulses*vdd*bit(low, 0)} 196n {pulses*vdd*bit(low, 0)} 196.1n {pulses*vdd*bit(best, 0)} 396n {pulses*vdd*bit(best, 0)} 396.1n {pulses*vdd*bit(high, 0)})
+vcode1_run code1_source code1_dc pwl(0 {pulses*vdd*bit(low, 1)} 196n {pulses*vdd*bit(low, 1)} 196.1n {pulses*vdd*bit(best, 1)} 396n {pulses*vdd*bit(best, 1)} 396.1n {pulses*vdd*bit(high, 1)})
+vcode2_run code2_source code2_dc pwl(0 {pulses*vdd*bit(low, 2)} 196n {pulses*vdd*bit(low, 2)} 196.1n {pulses*vdd*bit(best, 2)} 396n {pulses*vdd*bit(best, 2)} 396.1n {pulses*vdd*bit(high, 2)})
+vcode3_run code3_source code3_dc pwl(0 {pulses*vdd*bit(low, 3)} 196n {pulses*vdd*bit(low, 3)} 196.1n {pulses*vdd*bit(best, 3)} 396n {pulses*vdd*bit(best, 3)} 396.1n {pulses*vdd*bit(high, 3)})
+vcode4_run code4_source code4_dc pwl(0 {pulses*vdd*bit(low, 4)} 196n {pulses*vdd*bit(low, 4)} 196.1n {pulses*vdd*bit(best, 4)} 396n {pulses*vdd*bit(best, 4)} 396.1n {pulses*vdd*bit(high, 4)})
+vcode5_run code5_source code5_dc pwl(0 {pulses*vdd*bit(low, 5)} 196n {pulses*vdd*bit(low, 5)} 196.1n {pulses*vdd*bit(best, 5)} 396n {pulses*vdd*bit(best, 5)} 396.1n {pulses*vdd*bit(high, 5)})
 xbcode0 code0_source 0 0 vdd vdd code0 sky130_fd_sc_hd__buf_2
 xbcode1 code1_source 0 0 vdd vdd code1 sky130_fd_sc_hd__buf_2
 xbcode2 code2_source 0 0 vdd vdd code2 sky130_fd_sc_hd__buf_2
@@ -94,13 +94,13 @@ vfb fb_source 0 pulse(0 {pulses*vdd} 1n 100p 100p 4.9n 10n)
 rfb fb_source fb 1k
 
 * Logic lines through kit buffers, on falling reference edges as the search moves them: three
-* bits of 3 precharge cycles, 16 pulses and a strobe, the first after 6 pulses of the replica
-* from its start. Releases at 66, 266 and 466 ns, strobes at 226, 426 and 626 ns.
-vprech prech_source 0 pwl(0 0 0.5n 0 0.6n {pulses*vdd} 66n {pulses*vdd} 66.1n 0
-+ 236n 0 236.1n {pulses*vdd} 266n {pulses*vdd} 266.1n 0 436n 0 436.1n {pulses*vdd} 466n {pulses*vdd} 466.1n 0)
+* bits of 3 precharge cycles, 16 pulses and a strobe. Releases at 26, 226 and 426 ns, strobes
+* at 186, 386 and 586 ns.
+vprech prech_source 0 pwl(0 0 0.5n 0 0.6n {pulses*vdd} 26n {pulses*vdd} 26.1n 0
++ 196n 0 196.1n {pulses*vdd} 226n {pulses*vdd} 226.1n 0 396n 0 396.1n {pulses*vdd} 426n {pulses*vdd} 426.1n 0)
 xbprech prech_source 0 0 vdd vdd prech sky130_fd_sc_hd__buf_2
-vstrobe strobe_source 0 pwl(0 0 226n 0 226.1n {pulses*vdd} 231n {pulses*vdd} 231.1n 0
-+ 426n 0 426.1n {pulses*vdd} 431n {pulses*vdd} 431.1n 0 626n 0 626.1n {pulses*vdd})
+vstrobe strobe_source 0 pwl(0 0 186n 0 186.1n {pulses*vdd} 191n {pulses*vdd} 191.1n 0
++ 386n 0 386.1n {pulses*vdd} 391n {pulses*vdd} 391.1n 0 586n 0 586.1n {pulses*vdd})
 xbstrobe strobe_source 0 0 vdd vdd strobe sky130_fd_sc_hd__buf_2
 cwprech prech 0 20f
 cwstrobe strobe 0 20f
@@ -123,9 +123,9 @@ set keep = "$curplot"
 * first run: the DC best code, then Iup - Idn at it and either side
 echo "chain: DC currents"
 option reltol=1e-4
-let dwell = 30n
+let dwell = 50n
 let read_span = 5n
-stop when time > 80n
+stop when time > 40n
 tran 10p 1u 0 1n
 .include measure/bestcode.ctl
 let code_best = $best_code
@@ -162,12 +162,12 @@ alterparam high=$code_high
 alterparam pulses=1
 reset
 option reltol=1e-4 trtol=3
-tran 10p 632n 0 0.5n
+tran 10p 592n 0 0.5n
 set run = "$curplot"
 setplot $keep
-let release_low = 66n
-let release_best = 266n
-let release_high = 466n
+let release_low = 26n
+let release_best = 226n
+let release_high = 426n
 foreach side low best high
   let release_at = release_$side
   setplot $run

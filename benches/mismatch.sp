@@ -3,10 +3,10 @@
 .csparam supply = {vdd}
 
 * The deck runs twice. In the first run (pulses = 0) both pumps start in test mode for their DC
-* currents, then the main pump pumps trim pulses, then the replica is held between two pulses
-* for the precharge release, the node's weight and the comparator's offset. In the second run
-* (pulses = 1) the replica pumps onto its free node at code best from the start, with the main
-* pump parked, as in the search.
+* currents, then the replica is held between two pulses for the precharge release, the node's
+* weight and the comparator's offset. In the second run (pulses = 1) the replica pumps at the
+* best code with the main pump parked, as in one bit of the search: three pulses with its node
+* precharged, a release at 26 ns and 16 pulses onto the free node.
 .param pulses = 0
 .param best = 32
 .param lift = 0.8
@@ -98,16 +98,14 @@ cwcode3 code3 0 20f
 cwcode4 code4 0 20f
 cwcode5 code5 0 20f
 
-* In-phase clocks through 1 kohm with 100 ps edges. The first run starts and stops them with
-* vclocks on stops in the low half of a cycle; the second runs them from the start.
-vclock clock_pulse 0 pulse(0 {vdd} 1n 100p 100p 4.9n 10n)
-vclocks clocks_on 0 {pulses}
-bclock clock_source 0 v = v(clock_pulse) * v(clocks_on)
+* in-phase clocks through 1 kohm with 100 ps edges, in the second run only
+vclock clock_source 0 pulse(0 {pulses*vdd} 1n 100p 100p 4.9n 10n)
 rref clock_source ref 1k
 rfb clock_source fb 1k
 
-* precharge through a kit buffer, switched on the first run's stops
-vprech prech_source 0 0
+* precharge through a kit buffer, switched on the first run's stops and timed in the second
+vprech prech_hold 0 0
+vprech_run prech_source prech_hold pwl(0 {pulses*vdd} 25.9n {pulses*vdd} 26n 0)
 xbprech prech_source 0 0 vdd vdd prech sky130_fd_sc_hd__buf_2
 cwprech prech 0 20f
 
@@ -139,19 +137,20 @@ bsearch 0 rep i = v(search) * 40n * (exp(-max(time - v(search_start), 0)/30n) + 
 .ic v(xcore.xrep.gup_out)={0.9 + (1 - pulses)*lift*vdd} v(xcore.xrep.gdn_out)={0.9 + (1 - pulses)*lift*vdd}
 + v(xcore.xrep.gup_dump)={0.9 + pulses*lift*vdd} v(xcore.xrep.gdn_dump)={0.9 + pulses*lift*vdd}
 
-.save v(vdd) v(rep) v(vbuf) v(cmp) v(up) v(upb) v(dn) v(dnb) v(rup) v(rupb) v(rdn) v(rdnb)
-+ v(xcore.dump_r) i(vout) i(vrepi)
+.save v(vdd) v(rep) v(vbuf) v(cmp) v(rup) v(rupb) v(rdn) v(rdnb) v(xcore.dump_r) i(vout) i(vrepi)
 
 .control
 set num_threads=1
 set keep = "$curplot"
 
-* first run: code 32 settles in 80 ns, then the best code is searched and read
+* first run: code 32 settles within 1 nA in 20 ns of the start, then the best code is searched
+* A code step on the drawn core settles over hundreds of ns, but 50 ns leaves both currents
+* within 3 nA and their difference within 1 nA of a read 400 ns later.
 echo "mismatch: DC currents"
 option reltol=1e-4
-let dwell = 30n
+let dwell = 50n
 let read_span = 5n
-stop when time > 80n
+stop when time > 40n
 tran 10p 1u 0 1n
 .include measure/bestcode.ctl
 
@@ -180,35 +179,9 @@ let read_to = time[length(time) - 1]
 let read_from = read_to - read_span
 meas tran rep_full avg i(vrepi) from=$&read_from to=$&read_to > /dev/null
 
-* Start the clocks in the low half of a cycle and leave test mode, then read the main pump's
-* sixth pulse.
-echo "mismatch: trim pulses of the main pump at code" $best_code
-alter vhalf dc = 0
-let until = 10n*floor(read_to/10n) + 17n
-delete all
-stop when time > $&until
-resume
-alter vtm dc = 0
-alter vclocks dc = 1
-let pulse_from = 10n*ceil(time[length(time) - 1]/10n) + 50n
-let pulse_period = 10n
-let until = pulse_from + pulse_period
-delete all
-stop when time > $&until
-resume
-set up_line = up
-set dn_line = dn
-set ammeter = vout
-.include measure/pulse.ctl
-
-* Stop the clocks in the low half of the next cycle, hold the replica between two pulses and
-* precharge its free node for three cycles.
+* hold the replica between two pulses, free its node and precharge it for three cycles
 echo "mismatch: release and offset search"
-let until = pulse_from + pulse_period + 7n
-delete all
-stop when time > $&until
-resume
-alter vclocks dc = 0
+alter vhalf dc = 0
 alter vforce dc = 0
 alter vholdon dc = 0
 alter vprech dc = $&supply
@@ -259,19 +232,19 @@ foreach name main_$best_code main_32 rep_$best_code rep_32 rep_full rep_follower
 end
 let main_best = main_$best_code
 let rep_best = rep_$best_code
-let main_up_width = {$first_run}.up_width
-let main_dn_width = {$first_run}.dn_width
-let main_charge = {$first_run}.charge
 
-* second run: the replica pumps onto its free node; the seventh pulse is read
+* Second run: one bit of the search. The dump follower falls behind rep as the node ramps, and
+* the charge a pulse grows with that lag, so the figure is the mean over the 16 pulses after the
+* release, read as pulses 9 to 16 against pulses 1 to 8.
 echo "mismatch: trim pulses of the replica at code" $best_code
 alterparam best=$best_code
 alterparam pulses=1
 reset
-option reltol=1e-4 trtol=1
-tran 10p 70n 0 0.2n
-let pulse_from = 60n
+option reltol=1e-4 trtol=3
+tran 10p 190n 0 0.5n
+let pulse_from = 110n
 let pulse_period = 10n
+let pulse_cycles = 8
 set up_line = rup
 set dn_line = rdn
 set ammeter = vrepi
@@ -280,7 +253,7 @@ set second_run = "$curplot"
 setplot $keep
 let rep_up_width = {$second_run}.up_width
 let rep_dn_width = {$second_run}.dn_width
-let rep_charge = {$second_run}.charge
+let rep_charge = {$second_run}.charge - {$second_run}.charge_drift/2
 let rep_charge_drift = {$second_run}.charge_drift
 
 let rep_follower_mv = 1e3*rep_follower

@@ -4,7 +4,7 @@
 * decision flips, less the half code that the half cell adds, in % of 20 uA; 0.5 % is a code.
 
 * check the inputs
-foreach name best_code main_best main_32 rep_best rep_32 rep_full main_up_width main_dn_width rep_up_width rep_dn_width main_charge rep_charge rep_charge_drift release node_cap offset hysteresis
+foreach name best_code main_best main_32 rep_best rep_32 rep_full rep_up_width rep_dn_width rep_charge rep_charge_drift release node_cap offset hysteresis
   let seen = 0
   let seen = length($name)
   if seen <> 1
@@ -12,7 +12,7 @@ foreach name best_code main_best main_32 rep_best rep_32 rep_full main_up_width 
     quit 1
   end
 end
-foreach name main_up_width main_dn_width rep_up_width rep_dn_width
+foreach name rep_up_width rep_dn_width
   if $name <= 0 | $name >= 10n
     echo "mismatch: $name is not a trim pulse width"
     quit 1
@@ -36,23 +36,18 @@ let rep_dc_32_pct = 100*rep_32/nominal
 let rep_cells_pct = 100*(rep_full - rep_best)/nominal
 print best_code main_dc_best_pct main_dc_32_pct rep_dc_best_pct rep_dc_32_pct rep_cells_pct
 
-* charge a pulse beyond each pump's own DC mismatch times its mean width
-let main_width = (main_up_width + main_dn_width)/2
+* the replica's charge a pulse beyond its own DC mismatch times its mean width
 let rep_width = (rep_up_width + rep_dn_width)/2
-let main_extra = main_charge - main_best*main_width
 let rep_extra = rep_charge - rep_best*rep_width
 let rep_charge_fc = 1e15*rep_extra
 let rep_charge_lsb = rep_extra/lsb_charge
-let main_charge_fc = 1e15*main_extra
-let main_charge_lsb = main_extra/lsb_charge
 let rep_drift_fc = 1e15*rep_charge_drift
-print rep_charge_fc rep_charge_lsb main_charge_fc main_charge_lsb rep_drift_fc
+print rep_charge_fc rep_charge_lsb rep_drift_fc
 
 * up against down width at the switch gates
 let rep_skew_ps = 1e12*(rep_up_width - rep_dn_width)
-let main_skew_ps = 1e12*(main_up_width - main_dn_width)
 let rep_width_ns = 1e9*rep_width
-print rep_skew_ps main_skew_ps rep_width_ns
+print rep_skew_ps rep_width_ns
 
 * precharge, node and comparator
 let release_mv = 1e3*release

@@ -4,9 +4,7 @@
 * expect rep_cells_pct 1.9
 * expect rep_charge_fc 0.6
 * expect rep_charge_lsb 3.0
-* expect main_charge_fc 0.8
 * expect rep_skew_ps 4
-* expect main_skew_ps 100
 * expect release_mv 2
 * expect offset_mv -4
 * expect hysteresis_mv 0.3
@@ -31,11 +29,8 @@ let main_32 = 0.36u
 let rep_best = -0.44u
 let rep_32 = -0.04u
 let rep_full = -0.06u
-let main_up_width = 2.1n
-let main_dn_width = 2.0n
 let rep_up_width = 2.002n
 let rep_dn_width = 1.998n
-let main_charge = -0.04u*2.05n + 0.8f
 let rep_charge = -0.44u*2n + 0.6f
 let rep_charge_drift = 0.01f
 let release = 2m

@@ -12,11 +12,8 @@ let main_32 = 0.36u
 let rep_best = -0.44u
 let rep_32 = -0.04u
 let rep_full = -0.06u
-let main_up_width = 2.1n
-let main_dn_width = 2.0n
 let rep_up_width = 2.002n
 let rep_dn_width = 0
-let main_charge = -0.04u*2.05n + 0.8f
 let rep_charge = -0.44u*2n + 0.6f
 let rep_charge_drift = 0.01f
 let release = 2m

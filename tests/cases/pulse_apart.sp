@@ -32,6 +32,7 @@ vrepi repo 0 0
 .control
 tran 5p 160n 0 5p
 let pulse_period = 10n
+let pulse_cycles = 1
 let pulse_from = 120n
 set up_line = up
 set dn_line = dn

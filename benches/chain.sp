@@ -161,8 +161,11 @@ alterparam best=$code_best
 alterparam high=$code_high
 alterparam pulses=1
 reset
-option reltol=1e-4 trtol=3
-tran 10p 592n 0 0.5n
+* Default trtol and a 1 ns step limit: on the mismatch deck's 16 pulses they give the replica's
+* charge a pulse within 0.001 fC of a run at reltol 1e-5, trtol 0.3 and abstol, vntol and chgtol
+* ten times tighter, and save a third of the run time against trtol 3.
+option reltol=1e-4
+tran 10p 592n 0 1n
 set run = "$curplot"
 setplot $keep
 let release_low = 26n

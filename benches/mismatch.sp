@@ -146,8 +146,12 @@ set keep = "$curplot"
 * first run: code 32 settles within 1 nA in 20 ns of the start, then the best code is searched
 * A code step on the drawn core settles over hundreds of ns, but 50 ns leaves both currents
 * within 3 nA and their difference within 1 nA of a read 400 ns later.
+* Against a run at reltol 1e-5, trtol 0.7 and abstol, vntol and chgtol ten times tighter,
+* reltol 1e-5 alone gives the offset, hysteresis and release within 0.001 mV. At reltol 1e-4
+* the DC currents agree as well, but the offset search ends 0.38 mV away (hysteresis 1.48
+* against 2.81 mV), because the latch's memory of its last decision is not resolved.
 echo "mismatch: DC currents"
-option reltol=1e-4
+option reltol=1e-5
 let dwell = 50n
 let read_span = 5n
 stop when time > 40n
@@ -240,8 +244,10 @@ echo "mismatch: trim pulses of the replica at code" $best_code
 alterparam best=$best_code
 alterparam pulses=1
 reset
-option reltol=1e-4 trtol=3
-tran 10p 190n 0 0.5n
+* Against the same tight run (trtol 0.3 here) the charge a pulse is 0.001 fC off and the
+* width skew 0.04 ps. Trtol 3 with a 0.5 ns step limit was 0.008 fC off at 1.4 times the time.
+option reltol=1e-4
+tran 10p 190n 0 1n
 let pulse_from = 110n
 let pulse_period = 10n
 let pulse_cycles = 8

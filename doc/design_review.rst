@@ -144,12 +144,14 @@ Replica decision under mismatch
 
 The mismatch-breakdown bench prints, for one mismatch draw, every error that moves the
 replica's decision and the shift that each gives the main pump's mismatch at the code where
-the decision flips. A share is given in % of 20 uA, and 0.5 % is one code. The switching charge
-is read in periodic steady state with the outputs held at 0.9 V, the width skew at the replica's
-switch gates, the precharge error 20 ns after release, and the comparator's offset in place by
-a search that dithers rep about its two thresholds. The table comes from
-``signoff sim -j 2 signoff/blocks.toml mismatch --samples 16`` on the first cut's schematic
-(seeds 1 to 16, typical corner).
+the decision flips. A share is given in % of 20 uA, and 0.5 % is one code. The DC currents of
+both pumps are read in test mode with their outputs held at 0.9 V. The switching charge is the
+mean over the 16 pulses of one bit of the search (three pulses precharged, then release), and
+the width skew is read at the replica's switch gates over the last eight of them. The precharge
+error is read 20 ns after release, and the comparator's offset in place by a search that
+dithers rep about its two thresholds. The table comes from
+``signoff sim -j 2 signoff/blocks.toml mismatch --corner tt --samples 16`` (seeds 1 to 16,
+typical corner), with cp_core as its merged extraction and the other blocks as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -161,88 +163,108 @@ a search that dithers rep about its two thresholds. The table comes from
      - worst
      - draw
    * - DC best code of the main pump
-     - 28.3
-     - 0.79
-     - 30
+     - 32.06
+     - 0.85
+     - 34
      - 1
    * - main pump DC mismatch at code 32 (%)
-     - 1.84
-     - 0.30
-     - 2.30
-     - 6
-   * - replica's charge a pulse beyond its DC mismatch (fC)
-     - -0.08
-     - 0.79
-     - -1.58
-     - 14
-   * - main pump's charge a pulse beyond its DC mismatch (fC)
-     - 0.51
-     - 1.28
-     - 3.24
-     - 15
-   * - replica's up against down width (ps)
-     - 0.68
-     - 2.33
-     - 4.80
-     - 5
-   * - rep - vbuf after release (mV)
-     - 0.01
-     - 0.13
-     - -0.21
-     - 15
-   * - comparator offset (mV)
-     - 0.17
-     - 0.87
-     - 2.03
-     - 5
-   * - comparator hysteresis (mV)
-     - 0.79
-     - 0.19
-     - 1.24
+     - -0.09
+     - 0.38
+     - -0.77
+     - 1
+   * - main pump DC mismatch at its best code (%)
+     - -0.06
+     - 0.16
+     - -0.24
      - 7
-   * - share: main against replica DC mismatch, like for like (%)
-     - 0.06
-     - 0.26
-     - 0.53
+   * - replica DC mismatch at that code, half cell off (%)
+     - -0.26
+     - 0.31
+     - -0.79
+     - 16
+   * - replica's charge a pulse beyond its DC mismatch (fC)
+     - 0.514
+     - 0.105
+     - 0.724
+     - 8
+   * - the same, pulses 9 to 16 against 1 to 8 (fC)
+     - 0.012
+     - 0.022
+     - 0.054
+     - 5
+   * - replica's up against down width (ps)
+     - -1.74
+     - 3.49
+     - -7.41
+     - 12
+   * - rep - vbuf after release (mV)
+     - -0.18
+     - 0.15
+     - -0.40
+     - 4
+   * - comparator offset (mV)
+     - -0.41
+     - 1.01
+     - -1.81
+     - 16
+   * - comparator hysteresis (mV)
+     - 2.08
+     - 0.44
+     - 2.81
+     - 13
+   * - replica node (fF)
+     - 299.7
+     - 2.7
+     - 305.2
      - 3
-   * - share: replica's compensation cell, less the half code (%)
-     - 1.72
-     - 0.02
-     - 1.76
-     - 15
+   * - share: main against replica DC mismatch, like for like (%)
+     - -0.05
+     - 0.27
+     - -0.49
+     - 4
+   * - share: replica's half cell, less the half code (%)
+     - 0.006
+     - 0.012
+     - 0.023
+     - 10
    * - share: replica's switching charge, less width skew (%)
-     - 0.22
-     - 1.87
-     - 3.77
-     - 14
+     - -1.31
+     - 0.26
+     - -1.89
+     - 8
    * - share: width skew (%)
-     - -0.03
-     - 0.11
-     - -0.23
-     - 5
+     - 0.08
+     - 0.17
+     - 0.35
+     - 12
    * - share: precharge release (%)
-     - 0.00
-     - 0.004
+     - 0.008
      - 0.007
-     - 15
+     - 0.018
+     - 10
    * - share: comparator offset (%)
-     - 0.01
-     - 0.03
-     - 0.07
-     - 5
+     - -0.02
+     - 0.05
+     - -0.08
+     - 2
    * - replica's decision, the sum of the last five shares (%)
-     - 1.91
-     - 1.84
-     - 5.40
-     - 14
+     - -1.23
+     - 0.27
+     - -1.77
+     - 8
 
-The replica's own switching charge sets the spread. Its share has a sigma of 1.87 % (3.7
-codes), against 0.26 % for the main-to-replica DC mismatch, 0.11 % for width skew and 0.03 %
-for the comparator, and the decision's sigma of 1.84 % is twelve times the 0.15 % budget.
-Without mismatch the same pulse carries +0.66 fC, which the 3.5-unit compensation cell was sized
-to cancel, but over the draws its mean is -0.08 fC, so the cell leaves the decision 1.9 % high
-on average. The main pump's charge spreads the same way. This is changes review C2's mechanism,
-and the single-cascode pump with a dump follower removes it. The covering rows are in
+The rebuilt pump cuts the spread of the decision from 1.84 % to 0.27 % sigma, but that is still
+nearly twice the 0.15 % budget, and the switching charge now mostly shifts it. The replica adds
+0.51 fC a pulse (2.6 LSB) beyond (Iup - Idn) x its width, with a sigma of 0.105 fC against
+0.03 fC, so a trim would land about 2.5 codes below the DC best code. Its share of the spread
+(0.26 %) and the width skew's (0.17 %, from 3.5 ps sigma at the replica's switch gates) are the
+largest. The comparator (0.05 %) and the precharge release (0.007 %) are small, and the
+main-to-replica DC mismatch (0.27 % sigma) is within its 0.3 % row. The replica node is 0.30 pF
+against the plan's 0.18 pF, so each code gives less signal (replica chain, R2).
+
+On the first cut (split-cascode pump, schematic, the same 16 seeds) the decision had a sigma of
+1.84 %, the replica's switching charge 0.79 fC sigma and a mean of -0.08 fC with its
+compensation cell, and the trimmed codes spread from 25 to 38. The covering rows are in
 ``signoff/blocks.toml`` (``decision_spread``, ``main_replica_mismatch``,
 ``replica_charge_spread``, ``replica_charge``, ``replica_width_mismatch``, ``release_mismatch``
 and ``comparator_offset``), and the missed ones are in ``signoff/pending``.

@@ -276,6 +276,32 @@ ngspice runs of the schematic at typical unless a corner is named.
   `@vhold{$bit}[pwl]`.
 - A B-source clock in the linearity deck used the control section's `supply` parameter, which the
   netlist does not know. Fix: `{vdd}`.
+- The mismatch and chain decks still used the first cut's core ports, so every mismatch row
+  stopped with "Too few parameters for subcircuit type cp_core". Fix: their fixture
+  (`benches/fixture/pumps.inc`) gives each pump its own follower enable, pump enable and half
+  cell, and the main pump's enable its own line, so a deck can run both pumps for the DC reads
+  and park the main pump while the replica pumps.
+- A bootstrapped pump has no DC state, so the best code can no longer come from operating
+  points. The search steps the code on a stopped transient (`benches/measure/bestcode.ctl`). A
+  hold of 30 ns a code read the replica's half cell as 0.30 % against 0.254 % after 80 ns,
+  because a code step on the drawn core settles over hundreds of ns. Fix: 50 ns a code, which
+  leaves both currents within 3 nA and their difference within 1 nA of a read 400 ns later.
+- `option` between a stop and `resume` does not change the tolerances of the resumed transient
+  (a test deck gave the same time points with reltol 1e-4 and 1e-8 after the resume). Fix: each
+  run of a deck has one set of options, and a part that needs other tolerances goes into a run
+  of its own after `reset`.
+- Started from its operating point with its node free, the replica's charge a pulse rose from
+  0.31 to 0.39 fC over the first eight pulses, so one pulse read late in a short run did not
+  stand for a bit of the search. Fix: the mismatch deck's second run is one bit of the search
+  (three pulses precharged, release, 16 pulses) and takes the mean of the 16 pulses; its two
+  halves then agree within 0.01 fC at typical.
+- At reltol 1e-4 the comparator's offset in place read -0.004 mV with 1.48 mV of hysteresis,
+  against -0.385 mV and 2.81 mV at tolerances ten times tighter, while every DC current agreed.
+  The latch's memory of its last decision sets where the dither turns, and it is not resolved
+  at 1e-4. Fix: the first run of the mismatch deck is at reltol 1e-5, which agrees with the
+  tight run within 0.001 mV, and the replica's pulses are in the second run at 1e-4.
+- A main pump pulse sequence and its search for a best code took 33 CPU s of the mismatch deck
+  and gave no figure that a row reads. Fix: the deck reads the main pump's DC currents only.
 
 ## Drawn core
 

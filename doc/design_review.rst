@@ -30,13 +30,13 @@ says otherwise; the run named in the last column reproduces them.
      - blocker
      - Charge sharing on the replica node leaked its signal back to vbuf.
      - No switch node touches the replica node, for the same reason as R1.
-     - ``signoff sim signoff/blocks.toml chain``: three bits of the search at the DC best code
-       and either side, rep - vbuf at the strobe after 16 pulses. The signal grows with the
-       count and gives 15.2, 10.6 and 18.0 mV per code at tt, ss_cold and ff_hot against
-       15 mV, so no charge leaks back to vbuf, but ss_cold misses the row. The decision at the
-       code above the best has the wrong sign at every corner, because the compensation cell
-       does not match the replica's switching charge there and that charge still drifts
-       through each bit after a code step (doc/failures.md).
+     - ``signoff sim signoff/blocks.toml chain --corner tt,ss_cold,ff_hot``: three bits of the
+       search at the DC best code and either side, rep - vbuf at the strobe after 16 pulses, on
+       the extracted core. The signal grows with the count at every corner, so no charge leaks
+       back to vbuf, but it gives 8.8, 9.3 and 9.6 mV per code at tt, ss_cold and ff_hot against
+       15 mV, because the replica node weighs 0.30 pF and a code step has not settled by the
+       release. The replica reads Iup > Idn at all three codes at every corner, because its
+       switching charge (0.5 fC a pulse at tt) outweighs a code (doc/failures.md).
    * - R3
      - blocker
      - Waking the replica kicked the shared bias lines.

@@ -300,6 +300,17 @@ ngspice runs of the schematic at typical unless a corner is named.
   The latch's memory of its last decision sets where the dither turns, and it is not resolved
   at 1e-4. Fix: the first run of the mismatch deck is at reltol 1e-5, which agrees with the
   tight run within 0.001 mV, and the replica's pulses are in the second run at 1e-4.
+- On the rebuilt pump the replica adds +0.51 fC a pulse (2.6 LSB) beyond (Iup - Idn) x its
+  width, mean of 16 draws at typical on the extracted core, and 0.105 fC sigma. In the replica
+  chain at typical the replica then reads Iup > Idn at the DC best code and at the code below
+  it, so the search would end low. Open: the pump's charge a trim pulse (switching_charge row)
+  must come down before the replica rows can pass.
+- The replica chain gives 8.8 mV a code after 16 pulses at typical against 15 mV. The replica
+  node weighs 0.30 pF (mismatch bench) against the plan's 0.18 pF, which alone brings one LSB to
+  about 11 mV. The rest is the code step: the search changes the code at the start of the
+  precharge, 30 ns before the release, and a step on the drawn core has not settled by then,
+  so rep steps about 0.55 mV a pulse more for each code where 0.69 mV is expected. Open, with
+  core_code_settling.
 - A main pump pulse sequence and its search for a best code took 33 CPU s of the mismatch deck
   and gave no figure that a row reads. Fix: the deck reads the main pump's DC currents only.
 

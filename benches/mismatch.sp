@@ -120,9 +120,9 @@ cwstrobe strobe 0 20f
 ical 0 rep 0
 
 * Offset search: from search_start a current into rep pushes against the comparator's last
-* decision, 1.9 mV a strobe on the 0.27 pF node at first and shrinking with a 30 ns time
-* constant to a floor of 0.4 mV, so rep - vbuf dithers ever closer about the offset. The floor
-* keeps it crossing both thresholds of a comparator with 1 to 2 mV of hysteresis within the
+* decision, 1.7 mV a strobe on the 0.30 pF node at first and shrinking with a 30 ns time
+* constant to a floor of 0.33 mV, so rep - vbuf dithers ever closer about the offset. The floor
+* keeps it crossing both thresholds of a comparator with 1.4 to 2.8 mV of hysteresis within the
 * last 10 strobes. The source is the measurement, not a block.
 vsearch search 0 0
 vsearch_start search_start 0 0

@@ -163,8 +163,7 @@ alterparam pulses=1
 reset
 * Default trtol and a 1 ns step limit. Against a run of the first bit at reltol 1e-5, trtol 0.3
 * and abstol, vntol and chgtol ten times tighter, rep - vbuf after 16 pulses reads 23.39 against
-* 24.03 mV, 0.07 of a code's signal (trtol 3 with a 0.5 ns limit gave 23.68 mV at 1.4 times the
-* run time).
+* 24.03 mV, 0.07 of a code's signal (trtol 3 with a 0.5 ns limit gave 23.68 mV).
 option reltol=1e-4
 tran 10p 592n 0 1n
 set run = "$curplot"

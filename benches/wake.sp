@@ -49,7 +49,8 @@ xbrep rep_in 0 0 vdd vdd en_rep sky130_fd_sc_hd__buf_2
 .control
 set num_threads=1
 option klu
-tran 10p 2216n 0 50p
+* A 200 ps largest step reads both figures within 0.001 % of a run at 50 ps, at tt.
+tran 10p 2216n 0 200p
 
 * the main pump's test-mode current before the trim and 40 cycles after done
 meas tran main_before avg i(vout) from=86n to=96n > /dev/null

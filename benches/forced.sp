@@ -19,10 +19,10 @@
 .csparam supply={vdd}
 .csparam code={code}
 .csparam test_start={test_start}
-.csparam reference_check_start={start_settle - 110n}
-.csparam reference_check_end={start_settle - 100n}
-.csparam reference_start={start_settle - 10n}
-.csparam reference_end={start_settle}
+.csparam reference_check_start={start_settle - 120n}
+.csparam reference_check_end={start_settle - 110n}
+.csparam reference_start={start_settle - 20n}
+.csparam reference_end={start_settle - 10n}
 .csparam settle_current=1n
 .csparam early_start={test_start + 240n}
 .csparam early_end={test_start + 250n}

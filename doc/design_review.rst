@@ -23,9 +23,9 @@ says otherwise; the run named in the last column reproduces them.
      - The steering pair sits between each source and two cascodes, so cpout sees only the drain
        of its own cascode.
      - ``signoff sim signoff/blocks.toml charge``: the main pump's charge a 2 ns pulse against
-       its DC mismatch at codes 0, 32, 63 and 0.5, 0.9, 1.05 V. The worst of the nine points is
-       2.5 fC at typical and 2.8 fC at ff_hot against a 0.12 fC budget, so the row is listed.
-       The dump no longer reaches cpout, but the cascodes' own switching charge remains (R11).
+       its DC mismatch at codes 0, 32, 63 and 0.5, 0.9, 1.05 V. The rebuilt pump (C1) leaves
+       0.18 to 0.93 fC at 0.9 and 1.05 V at tt, and up to 9.2 fC at 0.5 V, against 0.12 fC
+       (listed).
    * - R2
      - blocker
      - Charge sharing on the replica node leaked its signal back to vbuf.
@@ -43,9 +43,8 @@ says otherwise; the run named in the last column reproduces them.
      - The replica stays biased and conducts into its dump in normal mode; trim bits are
        steered, never opened. Off bits now go to a node that a cascode holds near the source
        node, so a code change moves no drain either.
-     - Not run as its own bench yet (listed). A code step of the main pump settles with a
-       25 ns time constant in a scratch run, so the macro bench's code sweep reads each code
-       100 ns after its step.
+     - The wake bench (C3 row below) steps en_trim and en_rep as the search does and reads the
+       replica's charge over each bit's window and the main pump's return after done.
    * - R4
      - blocker
      - A transmission-gate precharge switch was off at ss, 1.62 V, -20 C.
@@ -79,10 +78,9 @@ says otherwise; the run named in the last column reproduces them.
      - major
      - The CPU budget priced the macro on the schematic at default tolerances.
      - 5 CPU minutes for one extracted macro run.
-     - The schematic macro run at tt takes 5.8 CPU minutes (``signoff sim signoff/cptrim.toml
-       macro --corner tt --samples 0``), down from 14.5. The trimmed code is that of a run at
-       ten times tighter tolerances, the residual and the code sweep lie within 0.001 % of it,
-       and the supply currents within 1.1 uA. Nothing is extracted yet; both are listed.
+     - The extracted macro run at tt takes 10.9 CPU minutes on a shared machine (C4 row below);
+       the schematic run took 5.8 on the first cut. The tolerances were checked on the first cut
+       against a run at ten times tighter tolerances (README).
    * - R9
      - major
      - Clock gating in idle starved the trim_en and reset synchronisers.
@@ -111,14 +109,16 @@ says otherwise; the run named in the last column reproduces them.
    * - S3
      - major
      - The specification powers the replica down in normal mode; the plan keeps it conducting.
-     - Not built: powering it down brings back R3's kick. Listed in ``signoff/pending``.
-     - The macro bench's normal-mode current includes the parked replica.
+     - The replica pump parks with its lines low and its sources at the rails, and its
+       follower, the buffer and the comparator are switched off. The main pump parks at the same
+       moment, so the kick cancels (C3).
+     - Scratch run with an ammeter on each block in normal mode at tt: repnode, buffer and
+       comparator draw under 1 nA, the core 54 uA (the main pump and its follower).
    * - S4
      - major
      - Supply current figures left out the logic.
-     - The macro bench adds the plan's 20 uA allowance for the logic to both figures. The
-       flow estimates 22.6 uA in normal mode and 144 uA in trim, which the macro bench does not
-       take yet (listed).
+     - The macro bench adds the flow's estimate for the logic, 25.8 uA in normal mode and
+       106.7 uA in trim, since the trial code and code registers have their own clock gates.
      - ``idd_normal`` and ``idd_trim`` rows.
    * - R11
      - blocker
@@ -138,6 +138,112 @@ says otherwise; the run named in the last column reproduces them.
        of one unit.
      - Every multiple device carries ``mult`` equal to ``m``.
      - ``untrimmed_mismatch`` and ``residual_mismatch`` rows.
+
+Changes review and pump review
+------------------------------
+
+The first cut's replica misread the mismatch by 1 to 6 codes over corners and draws, and the
+plan was changed and reviewed twice more (C1 to C5, then P1 to P5 on the changed pump). The
+rebuilt pump carries every fix below, except the raised bias drive of C3, which a swap of the two
+pumps replaces. Figures are from the drawn core's merged extraction in ``signoff sim`` runs, or
+from the scratch runs that doc/failures.md names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 27 30 30
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covering run and figure
+   * - C1
+     - blocker
+     - Two cascodes on one source node stepped with the output-to-dump voltage at every pulse.
+     - One cascode a source, a bootstrapped NMOS steering pair at its drain, and a two-stage
+       follower in the pump that holds the dump at the pump's own output, with 1.5 pF on it.
+     - ``signoff sim signoff/blocks.toml charge``: at tt the main pump's charge a 2 ns pulse
+       beyond its DC mismatch is 0.18 to 0.24 fC at 1.05 V and 0.75 to 0.93 fC at 0.9 V, and 7.5
+       to 9.2 fC at 0.5 V, where the follower's NMOS input pair cannot hold the dump after the
+       bench's 0.55 V output step (listed). With ideal lines and 20 ps overlap the pulse carries
+       -0.02 fC at 0.9 V (scratch run, doc/failures.md).
+   * - C2
+     - blocker
+     - Threshold mismatch between the two cascodes put a random charge on every pulse.
+     - Removed with the second cascode (C1).
+     - Mismatch bench, 16 draws at tt (section below): the replica's charge a pulse has a sigma
+       of 0.105 fC against 0.79 fC in the first cut, and the decision's sigma is 0.267 % against
+       1.84 %. Both still miss their rows (listed).
+   * - C3
+     - major
+     - The bias lines did not settle within the wake or after done.
+     - No raised drive. The main pump parks at the moment the replica starts and returns at
+       done, so the two pumps' channel charges on vbp and vbn cancel. The replica's follower
+       wakes with en_trim, six cycles before its pump.
+     - ``signoff sim signoff/blocks.toml wake``: at tt the replica's charge over each bit's
+       window lies within 0.087 % of its steady value, and the main pump is 0.217 % from its
+       value before the trim 40 cycles after done, against 0.05 % for both (listed).
+   * - C4
+     - major
+     - The macro's CPU time rested on a wrong device count.
+     - The second core left the long transient, the deck runs 217 cycles, and the core is
+       simulated as its own merged extraction.
+     - One extracted macro run at tt takes 10.9 CPU minutes with 8 to 12 runs sharing the 8
+       cores (``signoff sim signoff/cptrim.toml macro --corner tt``), against 5 (listed).
+   * - C5
+     - major
+     - A passive copy of the cascode bias could not drive switched cascode gates.
+     - Moot: no cascode gate is switched.
+     - None needed.
+   * - P1
+     - blocker
+     - Steering switches at the output's voltage do not turn on at ss_cold.
+     - NMOS pairs whose gates are bootstrapped by 60 fF MIM capacitors from the PFD lines and
+       restored to the dump by cross-coupled pairs, with bootstrapped half-size dummies.
+     - Macro at ss_cold (``signoff sim signoff/cptrim.toml macro --corner ss_cold``): trimmed
+       code 28 against a best of 27, residual 0.585 %.
+   * - P2
+     - major
+     - During a phase error the dump carries a whole 20 uA.
+     - 1.5 pF MIM on each dump and a follower whose output stage sources and sinks 25 uA.
+     - Linearity bench at every corner (README).
+   * - P3
+     - blocker
+     - The replica reached its working point only at the first precharge.
+     - prech is held from the start of the wake, so rep and the replica's dump sit at vbuf while
+       the lines settle; the replica pump starts six cycles into the wake.
+     - Wake bench and macro bench (C3 row, README).
+   * - P4
+     - major
+     - The macro deck could not hold its own reads.
+     - Without raised drive nothing ends after done. The deck runs 217 cycles, so idd_normal is
+       read at least 40 cycles after done, and the residual is read in test mode once two
+       successive reads 100 ns apart agree within 1 nA.
+     - Macro bench: at tt done comes 158.3 cycles after trim_en and the residual settles 850 ns
+       into test mode.
+   * - P5
+     - blocker
+     - The extracted macro alone would exceed the whole CI budget.
+     - ``make extracted`` merges the extraction's 1,298 fingers into 182 devices with mult and
+       keeps its 1,569 capacitors; every bench of ``signoff/cptrim.toml`` and
+       ``signoff/blocks.toml`` simulates it through signoff's ``extracted`` key.
+     - CI times printed by ``.ci/run`` (README).
+   * - D1
+     - blocker
+     - On the drawn core one down switch's gate coupled 2.4 fF onto the switch node and the
+       other 1.0 fF, so each pulse carried 1.48 fC and the macro trimmed 4 codes low at tt.
+     - The down switches sit side by side after the cascode, so both gates lie beside a
+       switch-node stub (1.3 and 1.8 fF).
+     - Scratch run with ideal lines: -0.02 fC a pulse. Macro at tt: trimmed code 34 against a
+       best of 32, residual 0.96 % (code error listed).
+   * - D2
+     - major
+     - An operating point can leave a PFD flop set, and a line that starts high never kicks its
+       bootstrap. At ff_hot the up flop started set, the up switch stayed off through the macro
+       bench's static start, cpout fell to ground and the search ended at code 0.
+     - The benches that start in static test mode clear both flops with ``.ic``, as the first
+       clock edges would.
+     - Macro at ff_hot (README).
 
 Replica decision under mismatch
 -------------------------------

@@ -3,14 +3,15 @@
 .include ../ip/cptrim.sp
 .include ../ip/ctrl.sp
 
-* The reference is the pump's own test-mode current at the forced code, read after the macro
-* bench's static start of start_settle, once three edges of tm_up and tm_dn have set its
-* steering gates. Normal mode and the clocks then run for clock_cycles, and test mode starts
+* The reference is the pump's own test-mode current at the forced code, read at the end of a
+* static start of start_settle, once three edges of tm_up and tm_dn have set its steering gates.
+* After the macro bench's 2 us the read still moved by 2.7 to 7.8 nA over 100 ns, so the start
+* here is 5 us. Normal mode and the clocks then run for clock_cycles, and test mode starts
 * again with the clocks stopped. The residual is read 250 ns and 450 ns in, the macro bench's
 * earliest settled read. The code then steps down by one and back, and is read one sweep step
 * later, as in the macro bench's code sweep.
 .param period=10n
-.param start_settle=2u
+.param start_settle=5u
 .param clock_cycles=21
 .param test_start={start_settle + (clock_cycles + 1)*period}
 .param code=28

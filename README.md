@@ -28,43 +28,42 @@ machine, and `make test` runs it on each configuration in `signoff/`. Only a run
 line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every miss is on the list in
 `signoff/pending`.
 
-| row | limit | tt | ss_cold | ff_hot | run |
-|---|---|---|---|---|---|
-| residual \|Iup-Idn\| after trim at 0.9 V, read once settled in test mode | <= 1.0 % | 0.18 % | 0.20 % | 0.62 % | macro |
-| residual under mismatch, mean + 3 sigma (16 seeds) | <= 1.5 % | 4.02 % | | | macro, samples |
-| residual, stretch | <= 0.5 % | 0.18 % | | | macro |
-| mismatch 0.50 to 1.05 V at 1.62 V, worst of -20 and 110 C | <= 2 % | 0.82 % | 0.81 % | 0.83 % | compliance |
-| each current 0.50 to 1.05 V against 0.9 V | within 5 % | 0.13 % | 0.23 % | 0.11 % | compliance |
-| mismatch 0.40 to 1.20 V, stretch | <= 2 % | 1.65 % | 2.16 % | 1.35 % | compliance |
-| current 0.40 to 1.20 V, stretch | within 5 % | 1.37 % | 1.85 % | 1.03 % | compliance |
-| smallest trim step | >= 0.4 % | 0.496 % | 0.415 % | 0.499 % | codesweep |
-| largest trim step | <= 0.6 % | 0.498 % | 0.471 % | 0.499 % | codesweep |
-| trim reach from mid-code | >= 12 % | 15.4 % | 13.3 % | 15.5 % | codesweep |
-| untrimmed \|Iup-Idn\| at code 32, reported | | 1.80 % | 1.12 % | 1.87 % | codesweep |
-| trim_en to done | <= 160 cycles | 135.3 | 135.3 | 135.3 | macro |
-| trimmed code against the best code of a settled sweep of the same pump | within 1 | 0 (28 / 28) | 1 (29 / 30) | 1 (27 / 28) | macro |
-| charge against phase error, deviation from a line | <= 3 % | 3.23 % | 2.68 % | 3.83 % | linearity |
-| supply current, normal mode (with 20 uA for the logic) | <= 200 uA | 178 uA | | | macro |
-| supply current, trim (with 20 uA for the logic) | <= 450 uA | 294 uA | | | macro |
-| buffer phase margin, worse of two loads | >= 60 deg | 85.9 deg | 98.3 deg | 73.7 deg | buffer |
-| model against transistors, charge a cycle at 9 codes (extracted core) | <= 0.3 % | 0.136 % | 0.165 % | 0.095 % | model |
-| logic bench failures, 721 trims around the model | 0 | 0 | | | logic |
-| outputs unknown after reset (Icarus) | 0 | 0 | | | reset |
-| flow violations, setup and hold slack, worst of slow and fast with a 5 % derate | 0, >= 0, >= 0 | 0, 0.363 ns, 0.182 ns | | | flow |
+Every figure below is from the drawn core's merged extraction (`make extracted`) with the
+other blocks as schematics, except the logic rows. signoff labels such rows "schematic",
+because only cp_core has a layout. The figures come from `signoff sim signoff/cptrim.toml BENCH
+--samples 0` runs of the commit "Forced-code bench: 5 us static start before its reference",
+one bench at a time, except where the last column names the CI run.
 
-Every figure above is from the schematic, except the flow row, which comes from the routed
-search logic (`doc/logic_flow.md`) and from `signoff sim signoff/cptrim.toml flow` on the commit
-that added the flow, and the model and logic rows, which come from `signoff sim` runs of those
-benches on the commit that added them (`doc/model.md`), the model's on the drawn core's merged
-extraction. The pump core is drawn (`doc/cp_core_layout.md`) and
-has its own configuration, `signoff/cp_core.toml`, but `signoff/cptrim.toml` does not simulate its
-layout yet. All the figures above come from one
-`make test` on a clean clone of the commit "Macro bench reads the residual at the pump pin, not
-through the loop filter" (2026-12-21), whose `signoff run signoff/cptrim.toml` ran the bench
-named in the last column at each corner; `signoff sim signoff/cptrim.toml BENCH --corner CORNER`
-reruns one of them. Rows that are missed or not built are in `signoff/pending` with their
-reasons. The blocks' own budgets and the review's covering runs
-are rows of `signoff/blocks.toml`, and `doc/design_review.rst` gives their figures.
+| row | limit | tt | ss_cold | ff_hot | bench |
+|---|---|---|---|---|---|
+| residual \|Iup-Idn\| after trim at 0.9 V, read once settled in test mode | <= 1.0 % | 0.966 % | 0.585 % | 0.884 % | macro |
+| residual under mismatch, mean + 3 sigma (16 seeds) | <= 1.5 % | see CI | | | macro, 16 samples |
+| residual, stretch | <= 0.5 % | 0.966 % | | | macro |
+| mismatch 0.50 to 1.05 V at 1.62 V, worse of -20 and 110 C | <= 2 % | 2.64 % | 2.51 % | 2.13 % | compliance |
+| each current 0.50 to 1.05 V against 0.9 V, worse of -20 and 110 C | within 5 % | 2.19 % | 3.80 % | 1.39 % | compliance |
+| mismatch 0.40 to 1.20 V, stretch | <= 2 % | 6.19 % | 6.76 % | 7.82 % | compliance |
+| current 0.40 to 1.20 V, stretch | within 5 % | 18.1 % | 37.0 % | 38.6 % | compliance |
+| smallest trim step | >= 0.4 % | 0.450 % | 0.460 % | 0.463 % | codesweep |
+| largest trim step | <= 0.6 % | 0.528 % | 0.534 % | 0.533 % | codesweep |
+| trim reach from mid-code | >= 12 % | 15.4 % | 15.7 % | 15.4 % | codesweep |
+| untrimmed \|Iup-Idn\| at code 32, reported | | 0.05 % | 2.61 % | 0.13 % | codesweep |
+| trim_en to done | <= 160 cycles | 158.3 | 158.3 | 158.3 | macro |
+| trimmed code against the best code of a settled sweep of the same pump | within 1 | 2 (34 / 32) | 1 (28 / 27) | 2 (34 / 32) | macro |
+| charge against phase error, deviation from a line | <= 3 % | 0.40 % | 2.95 % | 0.48 % | linearity |
+| supply current, normal mode, with the flow's 25.8 uA for the logic | <= 200 uA | 215.5 uA | | | macro |
+| supply current, trim, with the flow's 106.7 uA for the logic | <= 450 uA | 445.3 uA | | | macro |
+| buffer phase margin, worse of two loads | >= 60 deg | see CI | | | buffer |
+| model against transistors, charge a pulse at 9 codes | <= 0.3 % | see CI | | | model |
+| logic bench failures (721 trims around the model) | 0 | 0 | | | logic |
+| outputs unknown after reset (Icarus) | 0 | 0 | | | reset |
+| flow violations, setup and hold slack, worst of slow and fast with a 5 % derate | 0, >= 0, >= 0 | 0, 0.627 ns, 0.147 ns | | | flow |
+
+The flow row comes from the routed search logic (`doc/logic_flow.md`, `make flow` on the commit
+"Search logic: trial code and code register on their own clock gates"). The blocks' own budgets
+and the review's covering runs are rows of `signoff/blocks.toml`, and `doc/design_review.rst`
+gives their figures. Rows that are missed are in `signoff/pending` with their reasons, and the
+design failures met so far, with the attempts on each missed row, are in `doc/failures.md`.
+The datasheet is `doc/datasheet.md`.
 
 ## Commands
 
@@ -90,54 +89,36 @@ are rows of `signoff/blocks.toml`, and `doc/design_review.rst` gives their figur
 
 CI runs every bench at its corners, samples and faults, one ngspice run a core, and must stay
 within 150 CPU minutes, since a machine may have only 2 cores. `.ci/run` prints the wall and CPU
-minutes of each configuration's `signoff run` and of the whole run at its end.
+minutes of each configuration's `signoff run` and of the whole run at its end. The whole run is
+over that budget (listed as `ci_cpu`), and the macro bench's 19 runs are most of it.
 
-The table gives one run of each bench at tt, timed with `/usr/bin/time signoff sim CONFIG BENCH
---corner tt --samples 0` on an 8-core machine that other jobs shared (2026-12-21), and the runs
-that a CI makes of it. Two such runs of the macro took 5.8 and 7.2 CPU minutes, so a figure can
-move by a fifth with the machine's load.
+Single runs below were timed with `/usr/bin/time signoff sim CONFIG BENCH --samples 0` on an
+8-core machine that 8 to 14 other runs shared (2026-12-21), so each took more CPU time than it
+would alone. The first cut's schematic macro took 5.8 CPU minutes in a quieter hour.
 
-| bench | configuration | runs in a CI | CPU minutes a run | CPU minutes in a CI |
-|---|---|---|---|---|
-| macro | cptrim | 19: 3 corners and 16 samples | 5.8 | 110 |
-| linearity | cptrim | 3 | 3.8 | 11.5 |
-| charge | blocks | 3 | 3.3 | 10.0 |
-| comparator | blocks | 3 | 1.2 | 3.6 |
-| compliance | cptrim | 3, each at -20 and 110 C | 1.1 | 3.2 |
-| codesweep | cptrim | 19: 3 corners and 16 samples | 0.14 | 2.7 |
-| forced | blocks | 3 | 0.72 | 2.1 |
-| pfd | blocks | 3 | 0.67 | 2.0 |
-| precharge | blocks | 3 | 0.17 | 0.5 |
-| buffer | cptrim | 6: 3 corners and the fault miller_tenth | 0.05 | 0.3 |
-| reset | cptrim | 1 | 0.02 | 0.02 |
-| total | | | | 146 |
+| bench | configuration | runs in a CI | CPU minutes a run |
+|---|---|---|---|
+| macro | cptrim | 19: 3 corners and 16 samples | 10.9 to 13.5 |
+| compliance | cptrim | 3, each at -20 and 110 C | 14 |
+| linearity | cptrim | 3 | 11.5 |
+| codesweep | cptrim | 19: 3 corners and 16 samples | 1.4 |
+| charge | blocks | 3 | 11.7 |
+| wake | blocks | 3 | 16 |
+| mismatch | blocks | 16 samples | 3.1 |
+| chain | blocks | 3 | 4.6 |
+| forced | blocks | 3 | 4.9 |
+| pfd | blocks | 3 | 2.6 to 3.5 |
+| model | cptrim | 3 | 2 to 3 |
+| flow | cptrim | 1 | 8.5 |
 
-This sum of single runs is a floor. When eight runs share the machine, each takes more CPU
-time than it does alone: the macro's 17 runs at tt (the corner and its 16 samples) took
-139 CPU minutes together, 8.2 a run. At that rate the whole CI would take about 210 CPU
-minutes.
-
-The macro run took 14.5 CPU minutes at tt before the present bench. The steps below were each
-timed at tt and checked against the same run at ten times tighter tolerances (reltol 1e-4,
-abstol 1e-13, vntol 1e-7, chgtol 1e-15, 25 ps largest step, trtol 1), which took 61 CPU
-minutes. They ran side by side with other jobs, so compare their Newton iterations rather than
-their minutes. Until the last row the residual is read 450 ns into test mode.
-
-| step | iterations | CPU minutes | trimmed code | supply, trim and normal | residual |
-|---|---|---|---|---|---|
-| first bench, with the second core | 168,658 | 14.5 | 28 | 294.0, 177.0 uA | 0.87 %, read 190 ns into test mode |
-| second core taken out | 167,192 | 11.1 | 28 | 294.0, 177.0 uA | 0.87 % |
-| present deck: 216 clocked cycles, test mode with the clocks stopped, code sweep | 202,847 | 12.3 | 28 | 294.0, 177.9 uA | 0.129 % |
-| KLU solver | 203,097 | 9.5 | 28 | 294.0, 177.9 uA | 0.129 % |
-| xtrtol 2 until done, 7 after it | 158,665 | 7.5 | 28 | 294.4, 178.2 uA | 0.128 % |
-| ten times tighter | 1,023,567 | 61 | 28 | 293.4, 177.6 uA | 0.129 % |
-| residual read once settled, 1350 ns into test mode | 165,994 | 6.8 | 28 | 294.4, 178.2 uA | 0.179 % |
-
-The present deck is longer than the first bench's because it runs the plan's 210 cycles for the
-rebuilt logic, whose done comes about 151 cycles after trim_en. A larger step limit (1 ns) and
-Gear integration each added iterations, and xtrtol 3 or more moved the trimmed code
-(doc/failures.md). The deck saves only the nodes that its figures read: saving every node took
-the same iterations and twice the memory (1.2 GB).
+The macro deck's tolerances were set on the first cut against a run at ten times tighter
+tolerances (reltol 1e-4, abstol 1e-13, vntol 1e-7, chgtol 1e-15, 25 ps largest step, trtol 1):
+xtrtol 2 until done and 7 after it kept the trimmed code, the residual within 0.001 % and the
+supply currents within 1.1 uA of it, and xtrtol 3 or more moved the trimmed code
+(doc/failures.md). On the drawn core a 1 ns largest step and Gear integration after done were
+each tried and saved nothing (237 against 240 CPU s to done, and 759 against 733 CPU s in all).
+The charge and wake benches run at a 200 ps largest step, which moves their figures by 0.003 fC
+and 0.001 % from a run at 50 ps.
 
 ## Layout of the repository
 

@@ -3,7 +3,8 @@
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl sim layout extracted flow signoff test test-rtl test-measure test-merge test-flow clean
+.PHONY: all rtl sim layout extracted flow signoff test test-rtl test-measure test-merge test-flow test-sweeps
+.PHONY: crossed sweeps fb-dummy clean
 
 all: rtl
 
@@ -58,7 +59,38 @@ test-merge:
 test-flow:
 	tclsh tests/flow/run.tcl
 
-test: rtl signoff test-rtl test-measure test-merge test-flow
+test-sweeps:
+	tclsh tests/sweeps/run.tcl
+
+# Runs outside CI, each on two cores. Their configurations live in sweeps/, so CONFIGS leaves
+# them out. A failed row does not stop a sweep, since failures are recorded too.
+SEEDS ?= 4
+
+crossed: rtl layout extracted
+	-signoff run sweeps/crossed.toml -j 2 --out build/crossed
+
+sweeps: rtl layout extracted
+	-signoff sim sweeps/sweeps.toml codes compliance -j 2 --out build/sweeps/curves
+	tclsh sweeps/curves.tcl build/sweeps/curves doc
+	-signoff sim sweeps/sweeps.toml macro --corner tt --samples $(SEEDS) -j 2 --out build/sweeps/seeds
+	tclsh sweeps/seeds.tcl build/sweeps/seeds/spec/macro
+
+# Macro at tt with and without the clock-load dummy on fb: the patch goes on a copy, whose
+# core layout and logic are this tree's (the patch touches neither).
+fb-dummy: rtl layout extracted
+	rm -rf build/fb_dummy
+	mkdir -p build/fb_dummy/copy/build
+	rsync -a --exclude build --exclude .git ./ build/fb_dummy/copy/
+	cp -r build/rtl build/layout build/extracted build/fb_dummy/copy/build/
+	cd build/fb_dummy/copy && patch -p1 < sweeps/fb_dummy_removed.patch
+	signoff sim signoff/cptrim.toml macro --corner tt --samples 0 -j 1 --out build/fb_dummy/with & \
+	(cd build/fb_dummy/copy && signoff sim signoff/cptrim.toml macro --corner tt --samples 0 -j 1 \
+	  --out build/without) & \
+	wait
+	tclsh sweeps/fb_dummy.tcl build/fb_dummy/with/spec/macro/tt/run.log \
+	  build/fb_dummy/copy/build/without/spec/macro/tt/run.log
+
+test: rtl signoff test-rtl test-measure test-merge test-flow test-sweeps
 	@echo "open items (signoff/pending):"
 	@grep -v '^\s*#' signoff/pending | grep -v '^\s*$$'
 

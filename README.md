@@ -75,6 +75,10 @@ are rows of `signoff/blocks.toml`, and `doc/design_review.rst` gives their figur
 | `make flow` | takes the search logic through the stock OpenROAD flow on sky130hd in `build/flow`, times it at the slow and fast corners and estimates its supply current |
 | `make test-flow` | runs the flow's report reader against known answers and reports that must fail |
 | `make test` | builds the logic and the core from source, runs `signoff run` on each configuration in `signoff/`, then the project's own tests, and prints `signoff/pending` |
+| `make crossed` | runs each block's shortest bench at the crossed corners of `sweeps/crossed.toml` into `build/crossed` (`doc/crossed_corners.md`); not part of CI |
+| `make sweeps` | runs the 64-code sweeps at the three corners, the 0.3 to 1.3 V compliance sweeps and the macro over `SEEDS` mismatch seeds (4 unless given), and redraws the plots in `doc/` (`doc/sweeps.md`); not part of CI |
+| `make fb-dummy` | runs the macro at tt with and without the clock-load dummy on fb, the second on a patched copy in `build/fb_dummy` (review R10) |
+| `make test-sweeps` | runs the seed summary against known answers and inputs that must fail |
 
 `make test` needs ngspice 45 with its Icarus co-simulation library, Icarus Verilog, tclsh, Magic,
 `signoff` and the sky130A PDK under `$PDK_ROOT`. `scripts/layout_png.py`, which draws
@@ -144,6 +148,7 @@ the same iterations and twice the memory (1.2 GB).
 | `flow/` | the OpenROAD flow script for the search logic, its flow configuration and its timing constraints |
 | `benches/` | plain ngspice decks, one per bench, with their measurement scripts in `benches/measure/` and shared instance lists in `benches/fixture/` |
 | `scripts/` | the macro run, the finger merge of the extracted core, and the layout picture |
+| `sweeps/` | configurations, decks and scripts of the runs outside CI: crossed corners, long sweeps, seeds, the fb dummy patch and the plots |
 | `signoff/` | `cptrim.toml` (the specification's rows, with the locked limits), `blocks.toml` (the blocks' own budgets and review runs), `cp_core.toml` (the drawn core), `pending` |
 | `tests/` | the logic's Icarus testbenches, known-answer cases for the measurement scripts and the finger merge, and the planted faults |
 | `doc/` | the design review table, the design failures met so far, the core's layout and the logic's flow |

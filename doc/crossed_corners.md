@@ -1,0 +1,104 @@
+# Crossed corners
+
+The locked corners pair slow silicon with the low supply, the cold end and high resistors and
+capacitors (ss_cold), and fast silicon with the high supply, the hot end and low passives
+(ff_hot). Several blocks lean on that pairing: the PFD's trim stretch, for example, lets the low
+supply of ss_cold offset its high capacitance and slow gates. The specification allows every
+combination inside 1.62 to 1.98 V and -20 to 110 C, so each block's shortest bench is also run
+where the terms pull the other way. These runs are not part of CI. `make crossed` runs them with
+`signoff run sweeps/crossed.toml -j 2` into `build/crossed`, where `spec/table.md` and
+`spec/values.csv` hold the verdicts and figures.
+
+| corner | process | supply | temperature | resistors and capacitors |
+|---|---|---|---|---|
+| ss_low_hot | ss | 1.62 V | 110 C | typical |
+| ff_low_hot | ff | 1.62 V | 110 C | typical |
+| ff_high_cold | ff | 1.98 V | -20 C | typical |
+| ss_cold_rclow | ss | 1.62 V | -20 C | low |
+| ff_hot_rchigh | ff | 1.98 V | 110 C | high |
+
+The rows in `sweeps/crossed.toml` are copies of those in `signoff/blocks.toml` and
+`signoff/cptrim.toml`, with the same limits. The benches are the project's own (`benches/`),
+unchanged.
+
+## Results
+
+Every figure below comes from one run of `make crossed` on the commit that added this page
+(`signoff run sweeps/crossed.toml -j 2`, 36 minutes on two cores of a shared machine). The pump
+core in the codesweep, charge and pfd benches is the drawn core's merged extraction
+(`make extracted`). Every other block (PFD, bias, buffer, comparator, replica node and the kit's
+standard cells) is its schematic, which is why signoff labels every row "schematic". A figure
+in bold misses its row.
+
+| bench | row | limit | ss_low_hot | ff_low_hot | ff_high_cold | ss_cold_rclow | ff_hot_rchigh |
+|---|---|---|---|---|---|---|---|
+| pfd | overlap (ns) | 0.25 to 0.6 | 0.579 | 0.380 | 0.275 | 0.585 | 0.293 |
+| pfd | overlap_trim (ns) | 1.7 to 2.3 | 1.707 | **1.544** | 1.849 | **1.673** | 2.085 |
+| pfd | width_skew (ps) | <= 2 | **2.72** | **2.31** | **4.08** | **4.64** | **2.10** |
+| pfd | trim_skew (ps) | <= 2 | **2.95** | **2.40** | **2.80** | **4.40** | **2.10** |
+| pfd | steer_cross (%) | >= 50 | 61.3 | 58.5 | 50.2 | 53.4 | 56.0 |
+| pfd | main_parked (mV) | <= 100 | 0.7 | 1.0 | 1.1 | 0.7 | 1.3 |
+| pfd | replica_parked (mV) | <= 100 | 0.8 | 1.2 | 1.1 | 0.8 | 1.6 |
+| precharge | precharge_error (mV) | <= 1 | 0.0038 | 0.0019 | 0.0002 | 0.0003 | 0.0019 |
+| precharge | precharge_release (mV) | <= 1 | 0.061 | 0.203 | 0.080 | 0.010 | 0.301 |
+| comparator | decision_time (ns) | <= 1.5 | 1.109 | 0.830 | 0.462 | 1.009 | 0.547 |
+| comparator | preamp_gain (V/V) | >= 10 | 65.0 | 76.0 | 114.4 | 69.0 | 99.6 |
+| comparator | kickback (mV) | <= 1 | 0.016 | 0.018 | 0.021 | 0.033 | 0.015 |
+| comparator | rail_sense (flag) | 1 | 1 | 1 | 1 | 1 | 1 |
+| buffer | buffer_pm (deg), worse load | >= 60 | 81.1 | 82.6 | 91.0 | 80.5 | 90.4 |
+| codesweep | step_min (%) | >= 0.4 | 0.454 | 0.463 | 0.452 | 0.460 | 0.463 |
+| codesweep | step_max (%) | <= 0.6 | 0.528 | 0.529 | 0.530 | 0.534 | 0.533 |
+| codesweep | trim_cover (%) | >= 12 | 15.43 | 15.42 | 15.42 | 15.66 | 15.43 |
+| codesweep | untrimmed (%), best code | reported | 0.12, 32 | 0.34, 33 | 0.11, 32 | 2.61, 27 | 0.13, 32 |
+| charge | switching_charge (fC) | <= 0.12 | **19.9** | **9.0** | **9.7** | **25.0** | **13.1** |
+| charge | normal_charge (fC) | <= 0.2, stretch | **9.9** | **7.8** | **8.1** | **19.5** | **11.3** |
+
+The comparator, buffer, trim array and parked lines hold at every crossing with margin. Two rows
+pass only just: the normal-mode overlap reaches 0.585 ns at ss_cold_rclow against 0.6 ns, and the
+lowest steering crossing is 50.2 % at ff_high_cold against 50 %.
+
+## What failed and why
+
+**Trim overlap.** The stretch is a 9.7 fF MIM ramp discharged by 10 uA down to the gate voltage
+of a sense device, so its length goes with the capacitance and with the supply less that
+voltage, and the gates after it add their own delay. At the locked corners these terms offset.
+At ff_low_hot the fast gates and the low supply both shorten it (1.544 ns), and at
+ss_cold_rclow the low capacitance does what the high one offsets at ss_cold (1.673 ns). The plan
+counts every replica error at the shortest overlap of 1.7 ns, where one LSB gives 15 mV after 16
+cycles. At 1.544 ns the signal is about 9 % smaller, so the chain margin shrinks by the same
+share. The stretch's own bias comes from the bench's ideal 10 uA, so its tolerance is not in
+these figures.
+
+**Width skew.** The up and down widths at the pump switch gates differ by 2.10 to 4.64 ps against
+2 ps at every crossing, in normal mode and in trim mode with fb late (trim_skew, 2.10 to
+4.40 ps). Each line forms its pulse in a different gate (a nand for up, a nor for upb and the
+mirror for down) before the cross-coupled pair, so the two sides' delays follow the NMOS to PMOS
+strength ratio, which the crossings move most: the worst are ss_cold_rclow (4.64 ps) and
+ff_high_cold (4.08 ps), both cold. In the replica's crosswise trim the plan counts 2 ps as
+0.24 LSB, so 4.6 ps is about 0.55 LSB, more than the half-LSB budget of all systematic errors
+together. Note that the bench steps at 10 ps at most with 100 ps edges, so its last picosecond
+is near its resolution.
+
+**Switching charge.** The main pump puts 9.0 to 25.0 fC a 2 ns trim pulse beyond its steady
+test-mode current, against 0.12 fC, and 7.8 to 19.5 fC a cycle in normal mode. That is a quarter to
+more than half of the 40 fC that 20 uA carries in 2 ns, far more than the edges alone could
+explain, and it is worst at the low supply (19.9 fC at ss_low_hot, 25.0 fC at ss_cold_rclow).
+The row is already listed as open at the locked corners (`blocks:spec:switching_charge`).
+
+**Precharge error, a tool trap.** The first run failed the precharge_error row although every
+figure is below 0.004 mV against 1 mV: signoff's unit guard takes a value so far below its limit
+for one printed without its prefix. The bench prints millivolts as its names say, so the row's
+copy in `sweeps/crossed.toml` lists both figures in the bench's `as_printed`. The figures above
+are those of the first run. `signoff/blocks.toml` has the same exposure (see below).
+
+**Untrimmed mismatch at ss_cold_rclow.** The extracted main pump's untrimmed mismatch is 2.61 %
+there (best code 27), against 0.34 % or less at the other crossings. The row is reported and has
+no limit, and the trim reach of 15.7 % covers it, but the shift is not explained yet. The bias
+block's two res_high_po parts carry no DC current, so the low resistors alone should not move
+the operating point.
+
+## What was not run
+
+The macro, linearity, compliance, forced, wake, chain and mismatch benches were not run at the
+crossings. The charge bench was run at all five, at about 5 to 9 CPU minutes a run on the shared
+machine. No bench failed to run.

@@ -66,8 +66,10 @@ says otherwise; the run named in the last column reproduces them.
      - major
      - The mismatch budget left out the mean, and the unit fingers were too narrow.
      - 5 um2 units (0.5/10), 1000 um2 up source, 800 um2 sink, 0.3 LSB systematic target.
-     - ``residual_mismatch`` row of ``signoff/cptrim.toml`` with 16 fixed seeds. The 64-seed
-       make target is not built (listed).
+     - ``residual_mismatch`` row of ``signoff/cptrim.toml`` with 16 fixed seeds, and ``make
+       sweeps SEEDS=64`` for 64. Four seeds at tt on the extracted core gave a residual mean of
+       1.89 %, sigma 0.68 % (mean + 3 sigma 3.94 %) and code offsets of -3 to -5
+       (doc/sweeps.md). The 64-seed run has not been made (listed).
    * - R7
      - major
      - The headroom stack was checked only cold.
@@ -95,7 +97,10 @@ says otherwise; the run named in the last column reproduces them.
      - ref carried the logic's clock load and fb did not.
      - Identical input buffers, and fb's carries a dummy of the clkbuf_1 input and its wire.
      - ``signoff sim signoff/blocks.toml pfd``: ref to fb arrival skew at the flops is 0.01 ps
-       or less at every corner. code_error with and without the dummy is not run (listed).
+       or less at every corner. ``make fb-dummy`` runs the macro at tt on the extracted core
+       with and without the dummy: code_error 4 and 5 (trimmed codes 28 and 27 against a best
+       code of 32), so the dummy moves the code by one on a macro that misses the row either
+       way (doc/sweeps.md).
    * - S1
      - blocker
      - In a PLL the trim would read phase error as mismatch (10 ps is one LSB).

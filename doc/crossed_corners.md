@@ -92,10 +92,10 @@ copy in `sweeps/crossed.toml` lists both figures in the bench's `as_printed`. Th
 are those of the first run. `signoff/blocks.toml` has the same exposure (see below).
 
 **Untrimmed mismatch at ss_cold_rclow.** The extracted main pump's untrimmed mismatch is 2.61 %
-there (best code 27), against 0.34 % or less at the other crossings. The row is reported and has
-no limit, and the trim reach of 15.7 % covers it, but the shift is not explained yet. The bias
-block's two res_high_po parts carry no DC current, so the low resistors alone should not move
-the operating point.
+there (best code 27), against 0.34 % or less at the other crossings. The row is reported and
+has no limit, and the reach of 15.7 % covers it. The locked ss_cold gives the same 2.61 % and
+code 27 (`doc/sweeps.md`), so it comes from slow silicon at the cold end and the low supply, not
+from the passives. ss_low_hot, the same silicon and supply when hot, gives 0.12 %.
 
 ## What was not run
 

@@ -338,3 +338,24 @@ ngspice runs of the schematic at typical unless a corner is named.
   70 ns instead of 140 ns) was tried to save time: the INL moved from 3.23 % to 3.43 % and the
   switching charge from 2.53 fC to 2.75 fC at tt, so neither is settled that early and both
   benches keep their settling times.
+
+## Crossed corners and long sweeps
+
+These were found by the runs outside CI (`doc/crossed_corners.md`, `doc/sweeps.md`) and are not
+fixed yet; each stands in `signoff/pending`.
+
+- The trim overlap fell to 1.544 ns at ff, 1.62 V, 110 C and to 1.673 ns at ss, 1.62 V, -20 C
+  with low capacitors, against 1.7 ns. The stretch's ramp depends on the MIM capacitance and on
+  the supply less the sense gate voltage, and the locked corners pair them so that they offset.
+  A stretch that tracks neither (a ramp referred to a fixed fraction of a bias voltage, for
+  example) is the likely fix.
+- The up and down widths differed by 2.1 to 4.6 ps at every crossing against 2 ps, worst when
+  cold with fast or slow silicon and a crossed supply or passives. The up and down lines form
+  their pulses in different gates, whose delays do not track across the N to P strength ratio.
+- The extracted main pump's down current, read alone with the up current in the dump, fell by
+  3.5 % at 0.50 V at ss, 1.62 V, -20 C and by half at 0.30 V, while with both currents at the pin
+  the mismatch stayed within 0.8 %. The dump follower is defined only from 0.4 V up, so it cannot
+  take the 20 uA near the rail.
+- The up current drooped above 0.95 V when hot at 1.62 V, so the mismatch reached 1.96 % at
+  1.05 V at tt against 2 %, and the stretch range (0.40 to 1.20 V) failed on mismatch at every
+  corner at 1.62 V.

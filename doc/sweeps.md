@@ -85,7 +85,32 @@ code, `residual_pct`, and the signed residual from the last of the settling read
 the signed mean, the sample sigma and the worst of the residual and of the code offset (trimmed
 less best code), and fails on a sample that is missing or did not print a figure.
 
-The seed runs are still to be recorded.
+The 64-seed run has not been made. The figures below are from `make sweeps` with its default of
+4 seeds (samples 1 to 4 of signoff's fixed seeds, the first four of the 16 that CI runs), at
+about 14 CPU minutes a run. Four seeds give a rough sigma only.
+
+| sample | trimmed code | best code | code offset | residual (signed) |
+|---|---|---|---|---|
+| 1 | 31 | 34 | -3 | -1.30 % |
+| 2 | 27 | 31 | -4 | -2.13 % |
+| 3 | 27 | 32 | -5 | -2.74 % |
+| 4 | 28 | 31 | -3 | -1.37 % |
+
+| figure, 4 seeds at tt | mean | sigma | worst | mean + 3 sigma | limit |
+|---|---|---|---|---|---|
+| macro.residual_pct | 1.89 % | 0.68 % | 2.74 % | 3.94 % | 1.5 % (mean + 3 sigma) |
+| residual, signed | -1.89 % | 0.68 % | -2.74 % | | |
+| code offset (trimmed less best) | -3.75 | 0.96 | -5 | | |
+| macro.code_error | 3.75 | 0.96 | 5 | | 1 (every seed) |
+
+Every seed trims 3 to 5 codes below the best code of its own main pump's settled sweep, and
+every residual is negative (Idn above Iup). The spread from seed to seed is about one code, so
+the error is systematic: the search settles where the replica reads balance while the main
+pump's Iup is about 2 % of nominal short, on top of what mismatch adds. Both rows fail on all four seeds. The search timing has not been
+checked on the extracted core, whose code steps settle over several hundred ns
+(`core_code_settling` in `signoff/pending`), and the PFD's width skew and the pump's switching
+charge both exceed their budgets (`doc/crossed_corners.md`). Each of these could bias the
+replica's reading, and the runs here do not separate them.
 
 ## Clock-load dummy on fb (review R10)
 

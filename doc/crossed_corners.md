@@ -23,12 +23,12 @@ unchanged.
 
 ## Results
 
-Every figure below comes from one run of `make crossed` on the commit that added this page
-(`signoff run sweeps/crossed.toml -j 2`, 36 minutes on two cores of a shared machine). The pump
-core in the codesweep, charge and pfd benches is the drawn core's merged extraction
-(`make extracted`). Every other block (PFD, bias, buffer, comparator, replica node and the kit's
-standard cells) is its schematic, which is why signoff labels every row "schematic". A figure
-in bold misses its row.
+Every figure below comes from one run of `make crossed` (`signoff run sweeps/crossed.toml -j 2`,
+36 minutes on two cores of a shared machine) on the circuits and benches of the commit "PFD:
+cross-coupled nand pair on every output pair". The pump core in the codesweep, charge and pfd
+benches is the drawn core's merged extraction (`make extracted`). Every other block (PFD, bias,
+buffer, comparator, replica node and the kit's standard cells) is its schematic, which is why
+signoff labels every row "schematic". A figure in bold misses its row.
 
 | bench | row | limit | ss_low_hot | ff_low_hot | ff_high_cold | ss_cold_rclow | ff_hot_rchigh |
 |---|---|---|---|---|---|---|---|
@@ -54,51 +54,77 @@ in bold misses its row.
 | charge | normal_charge (fC) | <= 0.2, stretch | **9.9** | **7.8** | **8.1** | **19.5** | **11.3** |
 
 The comparator, buffer, trim array and parked lines hold at every crossing with margin. Two rows
-pass only just: the normal-mode overlap reaches 0.585 ns at ss_cold_rclow against 0.6 ns, and the
-lowest steering crossing is 50.2 % at ff_high_cold against 50 %.
+pass only just: the normal-mode overlap reaches 0.585 ns at ss_cold_rclow against 0.6 ns, and
+the lowest steering crossing is 50.2 % at ff_high_cold against 50 %.
+
+## The locked corners on the same tree
+
+To tell a crossing's failure from one the locked corners share, the PFD and charge benches were
+also run at the locked corners (`signoff sim signoff/blocks.toml pfd charge --corner
+tt,ss_cold,ff_hot -j 2`), on the same tree and netlists.
+
+| bench | row | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| pfd | overlap (ns) | 0.25 to 0.6 | 0.383 | 0.581 | 0.294 |
+| pfd | overlap_trim (ns) | 1.7 to 2.3 | **1.697** | 1.864 | 1.759 |
+| pfd | width_skew (ps) | <= 2 | **2.88** | **4.90** | 1.99 |
+| pfd | trim_skew (ps) | <= 2 | **2.70** | **5.30** | 1.90 |
+| pfd | steer_cross (%) | >= 50 | 56.2 | 51.9 | 57.5 |
+| charge | switching_charge (fC) | <= 0.12 | **10.3** | **27.9** | **7.6** |
+| charge | normal_charge (fC) | <= 0.2, stretch | **8.6** | **23.3** | **6.2** |
+
+The present PFD already misses width_skew and trim_skew at tt and ss_cold, and overlap_trim at
+tt by 3 ps, none of which `signoff/pending` lists. The switching charge is 7.6 to 27.9 fC at the
+locked corners, so the crossings (9.0 to 25.0 fC) fall inside their range for that row too.
 
 ## What failed and why
 
 **Trim overlap.** The stretch is a 9.7 fF MIM ramp discharged by 10 uA down to the gate voltage
 of a sense device, so its length goes with the capacitance and with the supply less that
 voltage, and the gates after it add their own delay. At the locked corners these terms offset.
-At ff_low_hot the fast gates and the low supply both shorten it (1.544 ns), and at
-ss_cold_rclow the low capacitance does what the high one offsets at ss_cold (1.673 ns). The plan
-counts every replica error at the shortest overlap of 1.7 ns, where one LSB gives 15 mV after 16
-cycles. At 1.544 ns the signal is about 9 % smaller, so the chain margin shrinks by the same
-share. The stretch's own bias comes from the bench's ideal 10 uA, so its tolerance is not in
-these figures.
+At ff_low_hot the fast gates and the low supply both shorten it (1.544 ns), and at ss_cold_rclow
+the low capacitance does what the high one offsets at ss_cold (1.673 ns). The plan counts every
+replica error at the shortest overlap of 1.7 ns, where one LSB gives 15 mV after 16 cycles. At
+1.544 ns the signal is about 9 % smaller, so the chain margin shrinks by the same share. The
+locked tt corner misses the row too on this tree (1.697 ns), so the window has no margin even
+where nothing is crossed. The stretch's own bias comes from the bench's ideal 10 uA, so its
+tolerance is not in these figures.
 
-**Width skew.** The up and down widths at the pump switch gates differ by 2.10 to 4.64 ps against
-2 ps at every crossing, in normal mode and in trim mode with fb late (trim_skew, 2.10 to
-4.40 ps). Each line forms its pulse in a different gate (a nand for up, a nor for upb and the
-mirror for down) before the cross-coupled pair, so the two sides' delays follow the NMOS to PMOS
-strength ratio, which the crossings move most: the worst are ss_cold_rclow (4.64 ps) and
-ff_high_cold (4.08 ps), both cold. In the replica's crosswise trim the plan counts 2 ps as
-0.24 LSB, so 4.6 ps is about 0.55 LSB, more than the half-LSB budget of all systematic errors
-together. Note that the bench steps at 10 ps at most with 100 ps edges, so its last picosecond
-is near its resolution.
+**Width skew.** The up and down widths at the pump switch gates differ by 2.10 to 4.64 ps
+against 2 ps at every crossing, in normal mode and in trim mode with fb late (trim_skew, 2.10 to
+4.40 ps). The locked corners show the same on this tree (2.88 ps at tt, 4.90 ps at ss_cold), so
+the crossings do not cause the failure and do not make it worse than ss_cold. Each line forms
+its pulse in a different gate (a nand for up, a nor for upb) before the cross-coupled pair, so
+the two sides' delays follow the NMOS to PMOS strength ratio, and the skew is largest with slow
+or cold silicon. In the replica's crosswise trim the plan counts 2 ps as 0.24 LSB, so 4.9 ps is
+about 0.6 LSB, more than the half-LSB budget of all systematic errors together. Note that the
+bench steps at 10 ps at most with 100 ps edges, so its last picosecond is near its resolution.
 
 **Switching charge.** The main pump puts 9.0 to 25.0 fC a 2 ns trim pulse beyond its steady
-test-mode current, against 0.12 fC, and 7.8 to 19.5 fC a cycle in normal mode. That is a quarter to
-more than half of the 40 fC that 20 uA carries in 2 ns, far more than the edges alone could
-explain, and it is worst at the low supply (19.9 fC at ss_low_hot, 25.0 fC at ss_cold_rclow).
-The row is already listed as open at the locked corners (`blocks:spec:switching_charge`).
+test-mode current, against 0.12 fC, and 7.8 to 19.5 fC a cycle in normal mode. That is a quarter
+to more than half of the 40 fC that 20 uA carries in 2 ns. The row is already listed as open
+(`blocks:spec:switching_charge`, with a figure of 2.5 fC from an earlier pump), and on this tree
+the locked corners give 10.3 fC at tt, 27.9 fC at ss_cold and 7.6 fC at ff_hot, so the crossings
+add no new failure. The charge is largest on slow silicon (19.9 to 27.9 fC at the three ss
+points) and 7.6 to 13.1 fC elsewhere, which points at the steering edges and their bootstrapped
+gates, whose settling the plan budgets at 0.1 ns of each edge.
 
 **Precharge error, a tool trap.** The first run failed the precharge_error row although every
 figure is below 0.004 mV against 1 mV: signoff's unit guard takes a value so far below its limit
 for one printed without its prefix. The bench prints millivolts as its names say, so the row's
-copy in `sweeps/crossed.toml` lists both figures in the bench's `as_printed`. The figures above
-are those of the first run. `signoff/blocks.toml` has the same exposure (see below).
+copy in `sweeps/crossed.toml` lists both figures in the bench's `as_printed`. A second run of
+that bench alone (`signoff sim sweeps/crossed.toml precharge -j 2`) met both rows at all five
+crossings with the same figures. The precharge bench in `signoff/blocks.toml` has no
+`as_printed` either, so its rows fail in CI at any corner where the error falls this low.
 
 **Untrimmed mismatch at ss_cold_rclow.** The extracted main pump's untrimmed mismatch is 2.61 %
-there (best code 27), against 0.34 % or less at the other crossings. The row is reported and
-has no limit, and the reach of 15.7 % covers it. The locked ss_cold gives the same 2.61 % and
-code 27 (`doc/sweeps.md`), so it comes from slow silicon at the cold end and the low supply, not
-from the passives. ss_low_hot, the same silicon and supply when hot, gives 0.12 %.
+there (best code 27), against 0.34 % or less at the other crossings. The row is reported and has
+no limit, and the reach of 15.7 % covers it. The locked ss_cold gives the same 2.61 % and code
+27 (`doc/sweeps.md`), so it comes from slow silicon at the cold end and the low supply, not from
+the passives. ss_low_hot, the same silicon and supply when hot, gives 0.12 %.
 
 ## What was not run
 
 The macro, linearity, compliance, forced, wake, chain and mismatch benches were not run at the
-crossings. The charge bench was run at all five, at about 5 to 9 CPU minutes a run on the shared
-machine. No bench failed to run.
+crossings. The charge bench was run at all five, at 5 to 9 CPU minutes a run on the shared
+machine (13 at tt). No bench failed to run.

@@ -359,3 +359,8 @@ fixed yet; each stands in `signoff/pending`.
 - The up current drooped above 0.95 V when hot at 1.62 V, so the mismatch reached 1.96 % at
   1.05 V at tt against 2 %, and the stretch range (0.40 to 1.20 V) failed on mismatch at every
   corner at 1.62 V.
+- The whole macro at tt on the extracted core trimmed to code 28 against a best code of 32
+  (code_error 4, residual 2.04 %), and every one of four mismatch seeds trimmed 3 to 5 codes low,
+  all with Iup below Idn. The error is systematic in the replica's reading. The search timing has
+  not been checked on the extracted core, and the PFD's width skew (2.9 ps at tt) and the pump's
+  switching charge are both above their budgets, so the cause is not yet separated.

@@ -86,8 +86,7 @@ the signed mean, the sample sigma and the worst of the residual and of the code 
 less best code), and fails on a sample that is missing or did not print a figure.
 
 The 64-seed run has not been made. The figures below are from `make sweeps` with its default of
-4 seeds (samples 1 to 4 of signoff's fixed seeds, the first four of the 16 that CI runs), at
-about 14 CPU minutes a run. Four seeds give a rough sigma only.
+4 seeds (samples 1 to 4 of signoff's fixed seeds), at about 14 CPU minutes a run. Four seeds give a rough sigma only.
 
 | sample | trimmed code | best code | code offset | residual (signed) |
 |---|---|---|---|---|
@@ -106,11 +105,11 @@ about 14 CPU minutes a run. Four seeds give a rough sigma only.
 Every seed trims 3 to 5 codes below the best code of its own main pump's settled sweep, and
 every residual is negative (Idn above Iup). The spread from seed to seed is about one code, so
 the error is systematic: the search settles where the replica reads balance while the main
-pump's Iup is about 2 % of nominal short, on top of what mismatch adds. Both rows fail on all four seeds. The search timing has not been
-checked on the extracted core, whose code steps settle over several hundred ns
-(`core_code_settling` in `signoff/pending`), and the PFD's width skew and the pump's switching
-charge both exceed their budgets (`doc/crossed_corners.md`). Each of these could bias the
-replica's reading, and the runs here do not separate them.
+pump's Iup is about 2 % of nominal short, on top of what mismatch adds. Both rows fail on all
+four seeds. The search timing has not been checked on the extracted core, whose code steps
+settle over several hundred ns (`core_code_settling` in `signoff/pending`), and the PFD's width
+skew and the pump's switching charge both exceed their budgets (`doc/crossed_corners.md`). Each
+of these could bias the replica's reading, and the runs here do not separate them.
 
 ## Clock-load dummy on fb (review R10)
 
@@ -124,6 +123,10 @@ trees at once, 14 CPU minutes a run.
 |---|---|---|---|---|---|---|
 | with the dummy | 28 | 32 | 4 | 2.04 % | 158.3 | 501, 239 uA |
 | without the dummy | 27 | 32 | 5 | 2.54 % | 158.3 | 499, 237 uA |
+
+Note that the dummy carries 5 fF of clock wire (`Cdummy`) where `ip/ctrl.sp` puts 10 fF on clk
+(`cw_clk`). Both loads reach the input buffers only through the gate of the first clock
+inverter, so the difference is small.
 
 Taking the dummy off moves the trimmed code down by one. In trim mode both PFD flops are clocked
 from the buffered ref (review S1), so fb reaches them only through the off legs of the

@@ -79,6 +79,10 @@ The datasheet is `doc/datasheet.md`.
 | `make test-model` | runs the model's fit and error against known answers and inputs that must fail, and checks the model's equations |
 | `make trim-proc` | runs the production trim (`scripts/trim_proc.tcl`) on the logic and the model in Icarus, then on the whole macro at tt in ngspice (`doc/trim_proc.md`) |
 | `make test` | builds the logic and the core from source, runs `signoff run` on each configuration in `signoff/`, then the project's own tests, and prints `signoff/pending` |
+| `make crossed` | runs each block's shortest bench at the crossed corners of `sweeps/crossed.toml` into `build/crossed` (`doc/crossed_corners.md`); not part of CI |
+| `make sweeps` | runs the 64-code sweeps at the three corners, the 0.3 to 1.3 V compliance sweeps and the macro over `SEEDS` mismatch seeds (4 unless given), and redraws the plots in `doc/` (`doc/sweeps.md`); not part of CI |
+| `make fb-dummy` | runs the macro at tt with and without the clock-load dummy on fb, the second on a patched copy in `build/fb_dummy` (review R10) |
+| `make test-sweeps` | runs the seed summary against known answers and inputs that must fail |
 
 `make test` needs ngspice 45 with its Icarus co-simulation library, Icarus Verilog, tclsh, Magic,
 `signoff` and the sky130A PDK under `$PDK_ROOT`. `scripts/layout_png.py`, which draws
@@ -130,6 +134,7 @@ and 0.001 % from a run at 50 ps.
 | `flow/` | the OpenROAD flow script for the search logic, its flow configuration and its timing constraints |
 | `benches/` | plain ngspice decks, one per bench, with their measurement scripts in `benches/measure/` and shared instance lists in `benches/fixture/` |
 | `scripts/` | the macro run, the finger merge of the extracted core, and the layout picture |
+| `sweeps/` | configurations, decks and scripts of the runs outside CI: crossed corners, long sweeps, seeds, the fb dummy patch and the plots |
 | `signoff/` | `cptrim.toml` (the specification's rows, with the locked limits), `blocks.toml` (the blocks' own budgets and review runs), `cp_core.toml` (the drawn core), `pending` |
 | `tests/` | the logic's Icarus testbenches, known-answer cases for the measurement scripts and the finger merge, and the planted faults |
 | `doc/` | the design review table, the design failures met so far, the core's layout and the logic's flow |

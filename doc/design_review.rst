@@ -262,7 +262,10 @@ the width skew is read at the replica's switch gates over the last eight of them
 error is read 20 ns after release, and the comparator's offset in place by a search that
 dithers rep about its two thresholds. The table comes from
 ``signoff sim -j 2 signoff/blocks.toml mismatch --corner tt --samples 16`` (seeds 1 to 16,
-typical corner), with cp_core as its merged extraction and the other blocks as schematics.
+typical corner), with cp_core as its merged extraction and the other blocks as schematics. The
+draws were run before the down switches were reordered (D1) and the PFD's down complement lines
+strengthened, so the replica's mean charge a pulse has changed since: the macro now trims 2 codes
+high at tt where these draws predict about 2.5 codes low.
 
 .. list-table::
    :header-rows: 1

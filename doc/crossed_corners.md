@@ -1,5 +1,11 @@
 # Crossed corners
 
+All runs on this page were made on the tree of the commit "PFD: cross-coupled nand pair on every
+output pair", before the down switches of the drawn core were reordered and the PFD's down
+complement lines strengthened (doc/failures.md, "Extracted core and supply current"). On the
+present tree the macro at tt trims to 34 against a best of 32 (README), and the PFD's skews are
+1.33, 2.5 and 1.01 ps at tt, ss_cold and ff_hot.
+
 The locked corners pair slow silicon with the low supply, the cold end and high resistors and
 capacitors (ss_cold), and fast silicon with the high supply, the hot end and low passives
 (ff_hot). Several blocks lean on that pairing: the PFD's trim stretch, for example, lets the low

@@ -7,6 +7,12 @@ voltage, redraws the two plots below, and runs the whole macro over `SEEDS` mism
 and without the clock-load dummy on fb. The configuration is `sweeps/sweeps.toml`, whose corners
 are the three locked ones, and the outputs land in `build/sweeps` and `build/fb_dummy`.
 
+All runs on this page were made on the tree of the commit "PFD: cross-coupled nand pair on every
+output pair", before the down switches of the drawn core were reordered and the PFD's down
+complement lines strengthened (doc/failures.md, "Extracted core and supply current"). On the
+present tree the macro at tt trims to 34 against a best of 32 (README), and the PFD's skews are
+1.33, 2.5 and 1.01 ps at tt, ss_cold and ff_hot.
+
 In every run below the pump core is the drawn core's merged extraction (`make extracted`). The
 bias block, the PFD, the buffer, the comparator, the replica node and the kit's standard cells
 are schematics, so signoff labels the rows "schematic". Run times were taken on a shared
@@ -133,7 +139,7 @@ from the buffered ref (review S1), so fb reaches them only through the off legs 
 multiplexers, and a one-code move is about what a marginal decision can make. The comparison is
 made on a macro that already misses its rows at tt: with the extracted core it trims 4 codes
 below the best code of its own settled sweep, and both supply currents exceed their limits
-(200 and 450 uA). The figure with the dummy is the present design's own macro figure at tt.
+(200 and 450 uA). The figure with the dummy was that tree's own macro figure at tt.
 
 ## Plots
 

@@ -41,4 +41,14 @@ RESULTS_TABLE
 
 ## Curves
 
-CURVES
+Both curves are from the drawn core's merged extraction (`make sweeps`, doc/sweeps.md), on the
+tree before the down switches were reordered. The code sweep of the present tree gives the same
+smallest step, largest step and reach at tt to the digits given (README).
+
+![Iup - Idn against code at tt, ss_cold and ff_hot](sweeps_code.png)
+
+![Each current against output voltage](sweeps_compliance.png)
+
+The drawn core, 184 by 210 um:
+
+![cp_core layout](cp_core_layout.png)

@@ -459,3 +459,19 @@ fixed yet; each stands in `signoff/pending`.
   all with Iup below Idn. The error is systematic in the replica's reading. The search timing has
   not been checked on the extracted core, and the PFD's width skew (2.9 ps at tt) and the pump's
   switching charge are both above their budgets, so the cause is not yet separated.
+
+## Replica error after the switch-node fix
+
+- After the switch-node fix the macro still trims 2 codes high at tt and ff_hot and 1 at
+  ss_cold. The mismatch bench's nominal draw (`signoff sim signoff/blocks.toml mismatch --corner
+  tt --samples 0`) reads the replica's charge with its output held and gives -0.044 fC a pulse
+  and a decision 0.09 % from the main pump's DC mismatch, so the pump's pulses are no longer the
+  cause. The chain bench (`signoff sim signoff/blocks.toml chain --corner tt`), whose replica
+  integrates on its real node with the buffer and comparator, reads rep - vbuf after 16 pulses
+  of -25.3, -15.8 and -7.9 mV at codes 31, 32 and 33, about 15 mV (0.28 fC a pulse, nearly two
+  codes) below what the DC currents give, at every code alike. A scratch run of the replica on
+  an ideal 0.125 pF node with ideal lines gave -0.16 fC a pulse against -0.02 fC with its output
+  held. The replica's dump follower lags rep as rep ramps (about 6 mV in a chain run without
+  precharge), and each steering edge then moves the switch nodes by that lag. Not fixed: a
+  faster replica follower costs trim current, where idd_trim has 5 uA left, and the search's
+  precharge and pulse counts are fixed by the 160-cycle row (listed under trim_tt).

@@ -464,14 +464,15 @@ fixed yet; each stands in `signoff/pending`.
 
 - After the switch-node fix the macro still trims 2 codes high at tt and ff_hot and 1 at
   ss_cold. The mismatch bench's nominal draw (`signoff sim signoff/blocks.toml mismatch --corner
-  tt --samples 0`) reads the replica's charge with its output held and gives -0.044 fC a pulse
-  and a decision 0.09 % from the main pump's DC mismatch, so the pump's pulses are no longer the
-  cause. The chain bench (`signoff sim signoff/blocks.toml chain --corner tt`), whose replica
-  integrates on its real node with the buffer and comparator, reads rep - vbuf after 16 pulses
-  of -25.3, -15.8 and -7.9 mV at codes 31, 32 and 33, about 15 mV (0.28 fC a pulse, nearly two
-  codes) below what the DC currents give, at every code alike. A scratch run of the replica on
-  an ideal 0.125 pF node with ideal lines gave -0.16 fC a pulse against -0.02 fC with its output
-  held. The replica's dump follower lags rep as rep ramps (about 6 mV in a chain run without
-  precharge), and each steering edge then moves the switch nodes by that lag. Not fixed: a
-  faster replica follower costs trim current, where idd_trim has 5 uA left, and the search's
-  precharge and pulse counts are fixed by the 160-cycle row (listed under trim_tt).
+  tt --samples 0`), which reads the replica's charge through an ammeter into its real node over
+  one bit of the search at a fixed code, gives -0.044 fC a pulse beyond its DC current and a
+  decision 0.09 % from the main pump's DC mismatch. The chain bench (`signoff sim
+  signoff/blocks.toml chain --corner tt`), which steps the code as the search does, reads rep -
+  vbuf after 16 pulses of -25.3, -15.8 and -7.9 mV at codes 31, 32 and 33, about 10 mV (0.19 fC a
+  pulse, a code) below what the DC currents with the half cell off give, at every code alike. A
+  scratch run of the replica on an ideal 0.125 pF node with ideal lines gave -0.16 fC a pulse in
+  all against -0.03 fC with its output held, and -0.15 fC with its dump tied to the node by an
+  ideal source, so the dump follower's lag is not the cause. Not found yet: the two benches
+  disagree by about 0.15 fC a pulse, and neither accounts for the macro's two codes; the code
+  steps and the swap of the two pumps, which the mismatch bench leaves out, are the next
+  suspects (listed under trim_tt).

@@ -147,6 +147,88 @@ module tb_logic;
       trim((k + 0.5) * 0.5 + 0.01);
     end
 
+    // Reset in the middle of a search, then a whole trim
+    $display("resetting in the middle of a search");
+    model.q_overlap = 0.01e-15;
+    model.comparator_offset = 0.5e-3;
+    model.buffer_offset = 5e-3;
+    set_mismatch(4.3);
+    cases++;
+    trim_en = 1'b0;
+    repeat (4) @(posedge clk);
+    #3ns trim_en = 1'b1;
+    repeat (80) @(posedge clk);
+    #2ns rst_n = 1'b0;
+    repeat (2) @(posedge clk);
+    #1ns;
+    if (done || code !== 6'd32 || en_rep || prech)
+      fail($sformatf("reset mid-search left done %b, code %0d, en_rep %b, prech %b", done, code, en_rep, prech));
+    #1ns rst_n = 1'b1;
+    repeat (5) @(posedge clk);
+    trim(4.3);
+
+    // trim_en dropped during a search and raised again before done: the search runs on
+    $display("dropping and raising trim_en during a search");
+    set_mismatch(-7.7);
+    cases++;
+    trim_en = 1'b0;
+    repeat (6) @(posedge clk);
+    #3ns trim_en = 1'b1;
+    repeat (40) @(posedge clk);
+    #3ns trim_en = 1'b0;
+    repeat (10) @(posedge clk);
+    #3ns trim_en = 1'b1;
+    begin
+      int cycles = 50;
+      while (!done && cycles <= CycleLimit) begin
+        @(posedge clk);
+        cycles++;
+      end
+      #1ns;
+      if (!done || cycles > CycleLimit)
+        fail($sformatf("trim_en dropped and raised: done %b after %0d cycles", done, cycles));
+      else if (code_distance(code) > 1)
+        fail($sformatf("trim_en dropped and raised: code %0d, %0d codes from the ideal", code, code_distance(code)));
+    end
+
+    // Code forced during a search and after it
+    $display("forcing the code during and after a search");
+    set_mismatch(2.1);
+    cases++;
+    trim_en = 1'b0;
+    repeat (6) @(posedge clk);
+    #3ns trim_en = 1'b1;
+    repeat (30) @(posedge clk);
+    #3ns code_in = 6'd17;
+    code_frc = 1'b1;
+    #1ns;
+    if (code !== 6'd17) fail($sformatf("forced 17 during a search, code reads %0d", code));
+    repeat (3) @(posedge clk);
+    #3ns code_frc = 1'b0;
+    begin
+      int cycles = 33;
+      while (!done && cycles <= CycleLimit) begin
+        @(posedge clk);
+        cycles++;
+      end
+      #1ns;
+      if (!done || cycles > CycleLimit)
+        fail($sformatf("force during a search: done %b after %0d cycles", done, cycles));
+    end
+    begin
+      logic [5:0] trimmed;
+      trimmed = code;
+      #3ns code_in = 6'd50;
+      code_frc = 1'b1;
+      #1ns;
+      if (code !== 6'd50) fail($sformatf("forced 50 after a search, code reads %0d", code));
+      repeat (4) @(posedge clk);
+      #3ns code_frc = 1'b0;
+      #1ns;
+      if (code !== trimmed) fail($sformatf("force released after a search, code reads %0d against %0d", code, trimmed));
+    end
+    trim(2.1);
+
     $display("%0d trims, %0d on the ideal code, at most %0d cycles from trim_en to done",
              cases, exact, worst_cycles);
     $display("failures = %0d", failures);

@@ -49,6 +49,13 @@ smallest step, largest step and reach at tt to the digits given (README).
 
 ![Each current against output voltage](sweeps_compliance.png)
 
+The trim search at tt on the drawn core (`signoff sim signoff/cptrim.toml macro --corner tt`,
+plotted by `scripts/trim_plot.tcl` from the run's log): each bit's window ends with a
+decision, and the search ends 2 codes above the best code of the settled sweep (listed in
+`signoff/pending`).
+
+![Trim search at tt](trim_sequence.png)
+
 The drawn core, 184 by 210 um:
 
 ![cp_core layout](cp_core_layout.png)

@@ -27,13 +27,37 @@ the replica, buffer and comparator draw no current in normal mode.
 
 ## Operation
 
-In normal mode the PFD drives the main pump with a reset overlap of 0.25 to 0.6 ns. You start a
-trim by asserting trim_en with the loop running and cpout near the voltage where the loop will
-lock. The search wakes the replica, buffer and comparator, precharges the replica node to cpout,
-and decides one bit in each 20 reference cycles. done rises within 160 reference cycles of
-trim_en, and the code is held until the next trim or reset. The production trim
-(`make trim-proc`, `doc/trim_proc.md`) then forces the code and reads the residual in test mode
-with cpout held at 0.9 V.
+| mode | set by | what runs |
+|---|---|---|
+| normal | trim_en low after a trim, tm_up and tm_dn low | PFD with a 0.25 to 0.6 ns reset overlap, main pump; replica, buffer and comparator off |
+| trim | a rising edge of trim_en | the search below; the main pump is parked and cpout floats on the loop filter |
+| test | tm_up and tm_dn high | both main currents steered to cpout, so the pin current is Iup - Idn; tm_up or tm_dn alone steers one current to cpout and the other to its dump |
+
+In normal mode the PFD drives the main pump. You start a trim by asserting trim_en with the
+loop running and cpout near the voltage where the loop will lock. The search then runs on the
+reference clock:
+
+| step | reference cycles | what happens |
+|---|---|---|
+| wake | 35 | the replica's follower, the buffer and the comparator start and the replica node is precharged to cpout through the buffer; after 6 cycles the replica pump starts and the main pump parks |
+| each bit, MSB first | 20 | the trial code is applied, 3 cycles of precharge, 16 overlap pulses of 2 ns on the replica node, then the comparator's strobe and the decision |
+| done | | the main pump returns with the trimmed code, the replica parks, and done rises |
+
+done rises within 160 reference cycles of trim_en (158.3 at every corner in the macro bench).
+The code is held until the next trim or reset. A rising edge of trim_en during a search is
+ignored, and code_frc overrides the code at once, during a search or after it. The production
+trim (`make trim-proc`, doc/trim_proc.md) forces the trimmed code and reads the residual in test
+mode with cpout held at 0.9 V.
+
+## Integration
+
+- Bias: feed ibias with 10 uA from a reference that is up before the macro's supply current is
+  needed. The bias lines are decoupled on chip and settle in about 2 us from power-up.
+- Loop filter: cpout drives the filter directly; the macro bench uses 8 kohm and 20 pF in
+  series with 2 pF across, and holds cpout at 0.9 V through a switch for test mode.
+- Supply: 1.62 to 1.98 V on vdd, with vss at the substrate.
+- Reset: rst_n clears the search logic asynchronously and is released through a synchroniser.
+  The PFD needs one pair of ref and fb edges after power-up to clear its flops.
 
 ## Characteristics
 

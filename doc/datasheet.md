@@ -53,7 +53,8 @@ mode with cpout held at 0.9 V.
 
 - Bias: feed ibias with 10 uA from a reference that is up before the macro's supply current is
   needed. The bias lines are decoupled on chip; 2 us after power-up the test-mode current still
-  moves by up to 0.04 % of 20 uA over 100 ns (forced-code bench), and the benches allow 5 us.
+  moves by up to 0.04 % of 20 uA over 100 ns, so the forced-code bench waits 5 us before its
+  reference read.
 - Loop filter: cpout drives the filter directly; the macro bench uses 8 kohm and 20 pF in
   series with 2 pF across, and holds cpout at 0.9 V through a switch for test mode.
 - Supply: 1.62 to 1.98 V on vdd, with vss at the substrate.

@@ -5,7 +5,8 @@ current-steering pump whose up current has a 6-bit binary trim. In production a 
 a unity-gain buffer, a comparator and a successive-approximation search set the trim code so
 that the up/down mismatch is 1 % or less. Every block is a transistor-level SPICE subcircuit on
 the sky130A devices nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1; the search logic is
-SystemVerilog.
+SystemVerilog, and a real-number SystemVerilog model of the analog part (`model/`,
+doc/model.md) stands around it in the logic's bench. The datasheet is doc/datasheet.md.
 
 ```
  ref ─> input buffer ─┬──────────────> pfd <── input buffer <── fb
@@ -18,7 +19,7 @@ SystemVerilog.
                  comparator <── rep against vbuf ─── repnode (0.125 pF, bootstrapped precharge)
                       ^                                  ^
                       └──────────── vbuf <── buffer <── cpout
-   cp_bias: 10 uA reference -> vbp vbpc vbn vbnc, dump dividers, block currents
+   cp_bias: 10 uA reference -> vbp vbpc vbn vbnc, block currents
 ```
 
 ## Results

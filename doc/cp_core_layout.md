@@ -43,7 +43,9 @@ surrounds the sink rows.
 - the PMOS row with the up cascode, the park switches and the bit inverters' PMOS, and over it,
   sharing its routing channel, the up steering pair with its dummies, bootstrap capacitors,
   restore pair and clamps
-- the down cascode with its steering pair, dummies, bootstrap capacitors, restore pair and clamps
+- the down cascode with its steering pair, dummies, bootstrap capacitors, restore pair and clamps;
+  the two down switches stand side by side after the cascode, so that each gate pin lies beside
+  a stub of the switch node and both gates couple about equally onto it (1.3 and 1.8 fF)
 - the NMOS bit inverters and enables
 - the follower's NMOS and PMOS rows, and the nulling resistor
 - four rows of unit switches (0.42/0.15 PMOS, one per unit, drawn as one multi-finger device for

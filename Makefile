@@ -48,13 +48,21 @@ trim-proc: rtl
 flow:
 	tclsh flow/flow.tcl
 
-# Each configuration's wall and CPU seconds go to build/signoff-times.txt; .ci/run prints them.
+# The configurations run side by side, each with its log in build/, and each one's wall and CPU
+# seconds go to build/signoff-times.txt, which .ci/run prints. Every configuration runs to its
+# verdict even when another fails.
 signoff: rtl layout extracted
 	@: > build/signoff-times.txt
-	@for config in $(CONFIGS); do \
-	  echo "signoff run $$config"; \
-	  /usr/bin/time -a -o build/signoff-times.txt -f "$$config %e %U %S" signoff run $$config || exit 1; \
-	done
+	@status=0; pids=""; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "signoff run $$config (log in build/signoff-$$name.log)"; \
+	  /usr/bin/time -a -o build/signoff-times.txt -f "$$config %e %U %S" \
+	    signoff run $$config > build/signoff-$$name.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/signoff-$$(basename $$config .toml).log; done; \
+	exit $$status
 
 test-rtl:
 	tclsh tests/rtl/run.tcl

@@ -218,8 +218,8 @@ let search_start = time[length(time) - 1]
 alter vsearch_start dc = $&search_start
 alter vsearch dc = 1
 alter vstrobe dc = 1
-let search_from = search_start + 30n
-let search_to = search_start + 130n
+let search_from = search_start + 130n
+let search_to = search_start + 230n
 delete all
 stop when time > $&search_to
 resume

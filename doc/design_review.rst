@@ -169,8 +169,9 @@ from the scratch runs that doc/failures.md names.
        follower in the pump that holds the dump at the pump's own output, with 1.5 pF on it.
      - ``signoff sim signoff/blocks.toml charge``: at tt the main pump's charge a 2 ns pulse
        beyond its DC mismatch is 0.18 to 0.24 fC at 1.05 V and 0.75 to 0.93 fC at 0.9 V, and 7.5
-       to 9.2 fC at 0.5 V, where the follower's NMOS input pair cannot hold the dump after the
-       bench's 0.55 V output step (listed). With ideal lines and 20 ps overlap the pulse carries
+       to 9.2 fC at 0.5 V after the bench's 0.55 V output step, where the dump follower's input
+       pair is suspected; the worst over the corners is 27.3 fC at ss_cold (listed; clean-clone CI
+       run). With ideal lines and 20 ps overlap the pulse carries
        -0.02 fC at 0.9 V (scratch run, doc/failures.md).
    * - C2
      - blocker
@@ -185,9 +186,10 @@ from the scratch runs that doc/failures.md names.
      - No raised drive. The main pump parks at the moment the replica starts and returns at
        done, so the two pumps' channel charges on vbp and vbn cancel. The replica's follower
        wakes with en_trim, six cycles before its pump.
-     - ``signoff sim signoff/blocks.toml wake``: at tt the replica's charge over each bit's
-       window lies within 0.087 % of its steady value, and the main pump is 0.217 % from its
-       value before the trim 40 cycles after done, against 0.05 % for both (listed).
+     - ``signoff sim signoff/blocks.toml wake``: the replica's charge over each bit's window
+       lies within 0.087 % of its steady value at tt and 0.72 % at ss_cold, and the main pump is
+       0.22 % at tt and 0.49 % at ss_cold from its value before the trim 40 cycles after done,
+       against 0.05 % for both (listed; clean-clone CI run for ss_cold).
    * - C4
      - major
      - The macro's CPU time rested on a wrong device count.

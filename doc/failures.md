@@ -476,3 +476,15 @@ fixed yet; each stands in `signoff/pending`.
   disagree by about 0.15 fC a pulse, and neither accounts for the macro's two codes; the code
   steps and the swap of the two pumps, which the mismatch bench leaves out, are the next
   suspects (listed under trim_tt).
+
+## Clean-clone runs
+
+- In the first clean-clone run the mismatch bench failed on draw 8: its offset search read the
+  comparator's last rising and falling thresholds between 30 and 130 ns into the dither, and
+  in that draw the comparator had not yet toggled both ways there. Every mismatch row then
+  gave no value. Fix: the thresholds are read between 130 and 230 ns; draws 1 to 8 all give
+  figures (offset 0.52 mV, hysteresis 1.29 mV for draw 8).
+- The Makefile ran the configurations one after another and stopped at the first that failed,
+  so the blocks' failure kept cptrim from running at all, and the blocks alone took 34.7
+  minutes of wall time and 183 CPU minutes. Fix: the three configurations run side by side to
+  their own verdicts, each with its log in build/.

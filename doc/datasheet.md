@@ -63,7 +63,34 @@ mode with cpout held at 0.9 V.
 
 ## Characteristics
 
-RESULTS_TABLE
+Every figure comes from the drawn core's merged extraction with the other blocks as
+schematics (signoff labels such rows "schematic"), from `signoff sim signoff/cptrim.toml BENCH
+--samples 0` runs of the commit "Forced-code bench: 5 us static start before its reference" and
+from the clean-clone CI run that the README names. The three columns are the locked corners: tt
+(1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, high R and C) and ff_hot (ff, 1.98 V, 110 C, low R and
+C). A figure marked with a star misses its limit and is listed in `signoff/pending`.
+
+| parameter | condition | tt | ss_cold | ff_hot | limit | bench |
+|---|---|---|---|---|---|---|
+| nominal current | each of Iup and Idn | 20 uA | | | | |
+| residual \|Iup - Idn\| after trim | cpout 0.9 V, test mode | 0.966 % | 0.585 % | 0.884 % | <= 1.0 % | macro |
+| trimmed code against the best code | settled sweep of the same pump | 2 * | 1 | 2 * | <= 1 | macro |
+| trim_en to done | | 158.3 | 158.3 | 158.3 cycles | <= 160 | macro |
+| trim step | 63 steps | 0.450 to 0.528 % | 0.460 to 0.534 % | 0.463 to 0.533 % | 0.4 to 0.6 % | codesweep |
+| trim reach from code 32 | smaller of up and down | 15.4 % | 15.7 % | 15.4 % | >= 12 % | codesweep |
+| untrimmed \|Iup - Idn\| | code 32 | 0.05 % | 2.61 % | 0.13 % | reported | codesweep |
+| mismatch, 0.50 to 1.05 V | 1.62 V, worse of -20 and 110 C | 2.64 % * | 2.51 % * | 2.13 % * | <= 2 % | compliance |
+| each current against 0.9 V, 0.50 to 1.05 V | 1.62 V, worse of -20 and 110 C | 2.19 % | 3.80 % | 1.39 % | within 5 % | compliance |
+| charge against phase error, deviation from a line | +-1 ns, % of full scale | 0.40 % | 2.95 % | 0.48 % | <= 3 % | linearity |
+| reset overlap, normal mode | | 0.39 ns | 0.59 ns | 0.30 ns | 0.25 to 0.6 ns | pfd |
+| reset overlap, trim mode | | 1.71 ns | 1.86 ns | 1.76 ns | 1.7 to 2.3 ns | pfd |
+| supply current, normal mode | with 25.8 uA estimated for the logic | 215.5 uA * | 183.0 uA | 245.4 uA | <= 200 uA at tt | macro |
+| supply current, trim | with 106.7 uA estimated for the logic | 445.3 uA | 380.6 uA | 482.2 uA | <= 450 uA at tt | macro |
+| buffer phase margin | worse of its two loads | see README | | | >= 60 deg | buffer |
+| model against transistors | charge a pulse, 9 codes | see README | | | <= 0.3 % | model |
+
+The supply currents at ss_cold and ff_hot are given for reference; the specification sets them
+at typical. The logic's share is the flow's estimate at typical at every corner.
 
 ## Curves
 

@@ -95,7 +95,10 @@ The datasheet is `doc/datasheet.md`.
 CI runs every bench at its corners, samples and faults, one ngspice run a core, and must stay
 within 150 CPU minutes, since a machine may have only 2 cores. `.ci/run` prints the wall and CPU
 minutes of each configuration's `signoff run` and of the whole run at its end. The whole run is
-over that budget (listed as `ci_cpu`), and the macro bench's 19 runs are most of it.
+well over that budget (listed as `ci_cpu`). In the first clean-clone run of this tree the blocks'
+configuration alone took 183 CPU minutes and 34.7 minutes of wall time on 8 cores, of which the
+wake, mismatch and charge benches took about 55, 52 and 44, and the macro bench's 19 runs take
+about 12 CPU minutes each.
 
 Single runs below were timed with `/usr/bin/time signoff sim CONFIG BENCH --samples 0` on an
 8-core machine that 8 to 14 other runs shared (2026-12-21), so each took more CPU time than it

@@ -33,12 +33,13 @@ Every figure below is from the drawn core's merged extraction (`make extracted`)
 other blocks as schematics, except the logic rows. signoff labels such rows "schematic",
 because only cp_core has a layout. The figures come from `signoff sim signoff/cptrim.toml BENCH
 --samples 0` runs of the commit "Forced-code bench: 5 us static start before its reference",
-one bench at a time, except where the last column names the CI run.
+one bench at a time, except where the last column names the second clean-clone run of `.ci/run`,
+whose corner figures were the same.
 
 | row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
 | residual \|Iup-Idn\| after trim at 0.9 V, read once settled in test mode | <= 1.0 % | 0.966 % | 0.585 % | 0.884 % | macro |
-| residual under mismatch, mean + 3 sigma (16 seeds) | <= 1.5 % | see CI | | | macro, 16 samples |
+| residual under mismatch, mean + 3 sigma (16 seeds) | <= 1.5 % | 1.93 % (mean 0.82 %, sigma 0.37 %) | | | macro, 16 samples (second clean-clone run) |
 | residual, stretch | <= 0.5 % | 0.966 % | | | macro |
 | mismatch 0.50 to 1.05 V at 1.62 V, worse of -20 and 110 C | <= 2 % | 2.64 % | 2.51 % | 2.13 % | compliance |
 | each current 0.50 to 1.05 V against 0.9 V, worse of -20 and 110 C | within 5 % | 2.19 % | 3.80 % | 1.39 % | compliance |
@@ -53,8 +54,8 @@ one bench at a time, except where the last column names the CI run.
 | charge against phase error, deviation from a line | <= 3 % | 0.40 % | 2.95 % | 0.48 % | linearity |
 | supply current, normal mode, with the flow's 25.8 uA for the logic | <= 200 uA | 215.5 uA | | | macro |
 | supply current, trim, with the flow's 106.7 uA for the logic | <= 450 uA | 445.3 uA | | | macro |
-| buffer phase margin, worse of two loads | >= 60 deg | see CI | | | buffer |
-| model against transistors, charge a pulse at 9 codes | <= 0.3 % | see CI | | | model |
+| buffer phase margin, worse of two loads | >= 60 deg | 85.9 deg | 98.3 deg | 73.7 deg | buffer (second clean-clone run) |
+| model against transistors, charge a pulse at 9 codes | <= 0.3 % | 0.117 % | 0.168 % | 0.108 % | model (second clean-clone run) |
 | logic bench failures (721 trims around the model) | 0 | 0 | | | logic |
 | outputs unknown after reset (Icarus) | 0 | 0 | | | reset |
 | flow violations, setup and hold slack, worst of slow and fast with a 5 % derate | 0, >= 0, >= 0 | 0, 0.627 ns, 0.147 ns | | | flow |

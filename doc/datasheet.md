@@ -86,8 +86,8 @@ C). A figure marked with a star misses its limit and is listed in `signoff/pendi
 | reset overlap, trim mode | | 1.71 ns | 1.86 ns | 1.76 ns | 1.7 to 2.3 ns | pfd |
 | supply current, normal mode | with 25.8 uA estimated for the logic | 215.5 uA * | 183.0 uA | 245.4 uA | <= 200 uA at tt | macro |
 | supply current, trim | with 106.7 uA estimated for the logic | 445.3 uA | 380.6 uA | 482.2 uA | <= 450 uA at tt | macro |
-| buffer phase margin | worse of its two loads | see README | | | >= 60 deg | buffer |
-| model against transistors | charge a pulse, 9 codes | see README | | | <= 0.3 % | model |
+| buffer phase margin | worse of its two loads | 85.9 deg | 98.3 deg | 73.7 deg | >= 60 deg | buffer |
+| model against transistors | charge a pulse, 9 codes | 0.117 % | 0.168 % | 0.108 % | <= 0.3 % | model |
 
 The supply currents at ss_cold and ff_hot are given for reference; the specification sets them
 at typical. The logic's share is the flow's estimate at typical at every corner.

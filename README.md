@@ -96,10 +96,21 @@ The datasheet is `doc/datasheet.md`.
 CI runs every bench at its corners, samples and faults, one ngspice run a core, and must stay
 within 150 CPU minutes, since a machine may have only 2 cores. `.ci/run` prints the wall and CPU
 minutes of each configuration's `signoff run` and of the whole run at its end. The whole run is
-well over that budget (listed as `ci_cpu`). In the first clean-clone run of this tree the blocks'
-configuration alone took 183 CPU minutes and 34.7 minutes of wall time on 8 cores, of which the
-wake, mismatch and charge benches took about 55, 52 and 44, and the macro bench's 19 runs take
-about 12 CPU minutes each.
+well over that budget (listed as `ci_cpu`). The second clean-clone run of this tree (`bash
+.ci/run` with an empty HOME on 8 shared cores, 2026-12-21) printed:
+
+| configuration | wall minutes | CPU minutes | verdict |
+|---|---|---|---|
+| signoff/cp_core.toml | 3.55 | 4.14 | SIGNOFF PASS |
+| signoff/blocks.toml | 69.14 | 237.98 | SIGNOFF OPEN |
+| signoff/cptrim.toml | 89.15 | 418.22 | SIGNOFF OPEN |
+| whole run | 89.50 | 660.70 | exit 0 |
+
+The three configurations ran side by side, and in that run the charge and wake benches timed
+out at 30 minutes (their rows are pending; their patience is now 60 minutes). In the first
+clean-clone run, with the configurations one after another, the blocks alone took 183 CPU
+minutes and 34.7 minutes of wall time, of which the wake, mismatch and charge benches took
+about 55, 52 and 44. The macro bench's 19 runs take about 12 CPU minutes each.
 
 Single runs below were timed with `/usr/bin/time signoff sim CONFIG BENCH --samples 0` on an
 8-core machine that 8 to 14 other runs shared (2026-12-21), so each took more CPU time than it

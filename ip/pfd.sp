@@ -218,8 +218,9 @@ Xdnb_out dnb_y dnb vdd vss pfd_inv wn=3.0 wp=2.6 ; rises into more gate wiring t
 
 * drive the replica, crosswise
 * The replica gates are one and a half times the main sizes, because their mismatch reads
-* as pump mismatch during trim. Tie-offs stand in for the test inputs, so every stage sees
-* the same gate as the main pump's.
+* as pump mismatch during trim. en_rep takes the place of the test inputs at the first
+* stage, so every stage sees the same gate as the main pump's, and the chain stands still
+* while the replica is parked.
 Xrup_nand pb_dn en_rep rup_x vdd vss pfd_nand2 wn=2.52 wp=2.52 ; equal drive to the nor
 Xrupb_nor p_dn en_rep_b rupb_x vdd vss pfd_nor2 wn=1.26 wp=5.04 ; equal drive to the nand
 Xrup_pair rupb_g rupb_x rup_g vdd vss pfd_nand2 wn=2.52 wp=2.52 ; partner first, for the overlap

@@ -31,10 +31,10 @@ line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every miss is on the
 
 Every figure below is from the drawn core's merged extraction (`make extracted`) with the
 other blocks as schematics, except the logic rows. signoff labels such rows "schematic",
-because only cp_core has a layout. The figures come from `signoff sim signoff/cptrim.toml BENCH
---samples 0` runs of the commit "Forced-code bench: 5 us static start before its reference",
-one bench at a time, except where the last column names the second clean-clone run of `.ci/run`,
-whose corner figures were the same.
+because only cp_core has a layout. The figures come from the second clean-clone run of
+`.ci/run` on commit 665a523 (`build/signoff/cptrim/spec/table.md` of that run), and the single
+`signoff sim signoff/cptrim.toml BENCH --samples 0` runs made before it gave the same figures at
+every corner.
 
 | row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|

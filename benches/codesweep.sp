@@ -1,6 +1,7 @@
 * Code sweep of the main pump at 0.9 V output
 
 .include fixture/pump_test.inc
+.include fixture/pump_lines.inc
 vout out 0 0.9
 
 * Codes 0 to 63, 200 ns each from 100 ns. A code step of the drawn core settles to a few nA

@@ -1,6 +1,7 @@
 * Output compliance of the main pump around its best code
 
 .include fixture/pump_test.inc
+.include fixture/pump_lines.inc
 
 * output: held at 0.9 V while the bias settles, then ramped 0.4 to 1.2 V once for each code
 vout out 0 pwl(0 0.9 0.15u 0.9 0.16u 0.4 0.21u 0.4 1.21u 1.2 1.22u 0.4 1.27u 0.4 2.27u 1.2

@@ -3,6 +3,7 @@
 * the core's own configuration lists cp_core alone, so the bias block comes in here
 .include ../ip/cp_bias.sp
 .include fixture/pump_test.inc
+.include fixture/pump_lines.inc
 vout out 0 0.9
 
 * Codes 0 to 63, 200 ns each from 100 ns. A code step of the drawn core settles to 3 nA within

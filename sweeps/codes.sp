@@ -1,6 +1,7 @@
 * Pin current of the main pump against code at 0.9 V output
 
 .include ../benches/fixture/pump_test.inc
+.include ../benches/fixture/pump_lines.inc
 vout out 0 0.9
 
 * Codes 0 to 63, 200 ns each from 100 ns, as in the code sweep bench

@@ -1,6 +1,7 @@
 * Output compliance of the main pump at its best code, 0.3 to 1.3 V
 
 .include ../benches/fixture/pump_test.inc
+.include ../benches/fixture/pump_lines.inc
 
 * output held at 0.9 V through the code sweep; the ramps are set in the control block
 vout out 0 pwl(0 0.9 13u 0.9)

@@ -2,7 +2,7 @@
 # Measurement scripts against known answers
 
 set root [file normalize [file join [file dirname [info script]] .. ..]]
-set cases [lsort [glob -nocomplain -directory [file join $root tests cases] {codesweep_*.sp} {compliance_*.sp} {macro_*.sp} {linearity_*.sp} {charge_*.sp} {bestcode_*.sp} {pulse_*.sp} {release_*.sp} {mismatch_*.sp} {chain_*.sp} {chaincode_*.sp} {wake_*.sp} {forced_*.sp} {wide_*.sp}]]
+set cases [lsort [glob -nocomplain -directory [file join $root tests cases] {codesweep_*.sp} {compliance_*.sp} {macro_*.sp} {linearity_*.sp} {charge_*.sp} {bestcode_*.sp} {pulse_*.sp} {release_*.sp} {mismatch_*.sp} {chain_*.sp} {chaincode_*.sp} {wake_*.sp} {forced_*.sp} {wide_*.sp} {heldcode_*.sp} {single_*.sp}]]
 if {[llength $cases] == 0} {
     puts "no measurement cases found"
     exit 1

@@ -251,6 +251,16 @@ from the scratch runs that doc/failures.md names.
      - The benches that start in static test mode clear both flops with ``.ic``, as the first
        clock edges would.
      - Macro at ff_hot (README).
+   * - H1
+     - major
+     - A code held from 27 C, 1.8 V drifted to 2.61 % at ss, -20 C, 1.62 V.
+     - The up reference lost its leftover steering-switch copy.
+     - ``heldcode``: within 0.24 % at every end.
+   * - H2
+     - major
+     - The follower's NMOS bias switch passed 2.4 of 5 uA cold; with tm_dn alone the dump rose 0.67 V.
+     - Transmission-gate bias switch.
+     - ``single``: currents within 0.12 %; dump still leaves out below 0.6 V (pending).
 
 Replica decision under mismatch
 -------------------------------

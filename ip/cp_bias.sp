@@ -4,22 +4,20 @@
 
 * reference: the sink's 4/10 unit, m=10 against each sink's 20, so a pump sinks 2 x ibias
 * Wide-swing diode: the gate is taken above the cascode, so nref sits where the sinks' drains do.
+* As in the pump, the sink feeds its cascode directly; the steering sits at the cascode's drain.
 xnref nref ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=10 m=10 mult=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* half-width copy of the pump's down switch, so nref sits at the sink's drain voltage
-xnrefs nrefs vdd nref vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xnrefc ibias vbnc nrefs vss sky130_fd_pr__nfet_01v8 w=7 l=1 m=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xnrefc ibias vbnc nref vss sky130_fd_pr__nfet_01v8 w=7 l=1 m=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
 * 1 kohm separates the port and adds little to the line's settling
 xrn ibias vbn vss sky130_fd_pr__res_high_po w=0.35 l=0.6
 
 * up reference: 100 units at 10 uA, half a pump's 200, with the same wide-swing cascode
 xnleg nleg vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=10 m=10 mult=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnlegs nlegs vdd nleg vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xnlegc pdio vbnc nlegs vss sky130_fd_pr__nfet_01v8 w=7 l=1 m=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xnlegc pdio vbnc nleg vss sky130_fd_pr__nfet_01v8 w=7 l=1 m=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+* Each unit sees a pump unit's drops: unit, its always-on unit switch, then the cascode at half
+* the pump's width for half its current. The pump has no switch between its units and cascode.
 xpref prefu pdio vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=10 m=100 mult=100 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* unit switches and half-width steering switch, as in the pump
 xprefu prefu vss pref vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=100 mult=100 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xprefs prefs vss pref vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xprefc pdio vbpc prefs vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 m=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xprefc pdio vbpc pref vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 m=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xrp pdio vbp vss sky130_fd_pr__res_high_po w=0.35 l=0.6
 
 * auxiliary line from vbn, so the switched block currents never touch vbp

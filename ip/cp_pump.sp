@@ -111,8 +111,11 @@ xien enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1
 xifp enfb enf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xifn enfb enf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* follower bias: ibn (5 uA) into a diode, opened and grounded while enf is low
+* follower bias: ibn (5 uA) into a diode, opened and grounded while enf is low. The switch is a
+* transmission gate: the diode's gate (fbias) sits near 0.8 V cold, where an NMOS alone with its
+* gate at vdd passes only 2.4 uA at ss, -20 C, 1.62 V; the PMOS takes its drive from ibn's level.
 xfbs ibn enf fbias vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfbp ibn enfb fbias vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfbd fbias fbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xfbg fbias enfb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 

@@ -70,6 +70,7 @@ set devices {
     xifp    pfet 0.42 0.15  1    enfb    enf      vdd
     xifn    nfet 0.42 0.15  1    enfb    enf      vss
     xfbs    nfet 1    0.15  1    ibn     enf      fbias
+    xfbp    pfet 1    0.15  1    ibn     enfb     fbias
     xfbd    nfet 2    2     1    fbias   fbias    vss
     xfbg    nfet 0.42 0.15  1    fbias   enfb     vss
     xft     nfet 2    2     1    ftail   fbias    vss
@@ -112,7 +113,7 @@ set rows {
     n  {xcd xsdo xsdd xddo xddd xcbdo xcbdd xrbdo xrbdd xkdo xkdd}
     n  {xnksn xdtn xoffen xien xifn xib0n xib1n xib2n xib3n xib4n xib5n xihn}
     n  {xfbs xfbd xfbg xft xfia xfib xfs xfmn xfzn}
-    p  {xfla xflb xfo xfoff xfmp xfzp}
+    p  {xfla xflb xfo xfoff xfmp xfzp xfbp}
     b  {xcdump xfcc}
     r  {xfrz}
     s  {xsfix.0 xsfix.1}

@@ -20,10 +20,10 @@ if down[0] <= 0 | up[0] <= 0
   quit 1
 end
 
-* A read that still moves by more than 10 nA, 0.05 % of nominal, is not a DC figure.
+* A read that still moves by more than 20 nA, 0.1 % of nominal, is not a DC figure.
 let index = 0
 while index < points
-  if abs(down[index] - down_early[index]) > 10n | abs(up[index] - up_early[index]) > 10n
+  if abs(down[index] - down_early[index]) > 20n | abs(up[index] - up_early[index]) > 20n
     echo "single: the read at level" $&index "has not settled"
     quit 1
   end

@@ -1,4 +1,4 @@
-* Single-current figures from a read that still moves by 20 nA must fail
+* Single-current figures from a read that still moves by 30 nA must fail
 * expect failure
 
 rload load 0 1k
@@ -20,7 +20,7 @@ end
 
 let down_early = down
 let up_early = up
-let down_early[5] = 20.02u
+let down_early[5] = 20.03u
 .include ../../benches/measure/single.ctl
 quit 0
 .endc

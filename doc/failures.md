@@ -488,3 +488,30 @@ fixed yet; each stands in `signoff/pending`.
   so the blocks' failure kept cptrim from running at all, and the blocks alone took 34.7
   minutes of wall time and 183 CPU minutes. Fix: the three configurations run side by side to
   their own verdicts, each with its log in build/.
+
+## Held code and the dump follower's bias
+
+- A code trimmed at 27 C, 1.8 V and then held gave Iup - Idn of 2.61 % at ss and 1.00 % at tt
+  at -20 C, 1.62 V (held-code bench, `signoff sim signoff/blocks.toml heldcode`). Cause: the up
+  reference in cp_bias still carried a copy of a PMOS steering switch between its unit switches
+  and its cascode, left from the split-cascode pump. The rebuilt pump has no switch there, so
+  the reference units ran 70 to 80 mV less drain voltage than the pump's. Cold at low supply
+  the units sit near the edge of saturation, so the reference asked for more gate drive and the
+  pump's up current rose. The macro bench trims and reads at the same corner, so each corner's
+  trim absorbed the drift. Fix: the reference's units feed its cascode directly, as a pump's do;
+  the sink side's copies of the down switch went too. The held code then stays within 0.21 %
+  (ss), 0.20 % (tt) and 0.24 % (ff) at every end of the ranges, and the best code at 27 C, 1.8 V
+  moved from 32 to 31.
+- With tm_dn alone at ss, -20 C, 1.62 V the dump stood near 1.17 V whatever the output, 0.67 V
+  above it at 0.50 V (single-current bench). Cause: the dump follower's 5 uA bias reached its
+  diode through an NMOS switch with its gate at vdd and its source at the diode's gate, about
+  0.8 V cold. It passed 2.4 uA, and the follower's output sink, five times its bias, could not
+  take the 20 uA up current that tm_dn alone steers into the dump. How much of the down current
+  then leaked through the off switches depended on their bootstrapped gates: 1 % at 0.50 V in
+  this bench, 11 % with other line edges. Fix: the switch is a transmission gate, whose PMOS
+  takes its drive from the bias node's own level.
+- The single-current bench itself first read no down current at all. Its line source held the
+  down line high from the start, because ngspice read `{1 - up_alone}*v(test)` inside a
+  behavioural source as 1; the bench writes `(1 - {up_alone})*v(test)`. With five normal pulses
+  before test mode the up pair's bootstrapped gates had not yet left the operating point's
+  levels at ss, -20 C (they take about 20 pulses of 0.4 ns), so the bench gives 40.

@@ -3,7 +3,10 @@
 A trimmed charge pump for the clock PLL of a SKY130 processor. The main pump is a 20 uA cascoded
 current-steering pump whose up current has a 6-bit binary trim. In production a replica pump,
 a unity-gain buffer, a comparator and a successive-approximation search set the trim code so
-that the up/down mismatch is 1 % or less. Every block is a transistor-level SPICE subcircuit on
+that the up/down mismatch is 1 % or less at the supply and temperature of the trim. The code
+that is best at 27 C, 1.8 V, held over 1.62 to 1.98 V and -20 to 110 C, keeps |Iup - Idn|
+within 0.24 % (held-code row below); the search's own code can lie 2 codes from that best code
+(listed in `signoff/pending`). Every block is a transistor-level SPICE subcircuit on
 the sky130A devices nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1; the search logic is
 SystemVerilog, and a real-number SystemVerilog model of the analog part (`model/`,
 doc/model.md) stands around it in the logic's bench. The datasheet is doc/datasheet.md.

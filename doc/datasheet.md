@@ -1,7 +1,9 @@
 # saa_cptrim_macro datasheet
 
 The macro is a 20 uA charge pump for the clock PLL of a SKY130 processor, with a production trim
-that sets its up/down mismatch to 1 % or less. The main pump is a cascoded current-steering pump
+that sets its up/down mismatch to 1 % or less at the supply and temperature of the trim. The code
+that is best at 27 C, 1.8 V, held over 1.62 to 1.98 V and -20 to 110 C, keeps the mismatch within
+0.24 % (held-code row below). The main pump is a cascoded current-steering pump
 whose up current has a 6-bit binary trim centred at mid-code. A replica pump with the same layout
 and code, a unity-gain buffer, a comparator and a successive-approximation search find the code.
 In trim mode the PFD stretches its reset overlap to 2 ns, the replica integrates 16 overlap

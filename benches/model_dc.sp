@@ -22,9 +22,11 @@ xndly ibn_dly ibn_dly 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.5
 * 63, each turning one more bit on. One bit moves at each step, since a code step of the drawn
 * core settles over hundreds of ns, and longer where many bits move. The last segment, of
 * sink_hold, steers the up current to the dump at code 63 and reads the sink alone. The dump
-* follower then carries 20 uA, and at ff_hot the pin current rings by 70 nA for 2 us. The
-* switch lines and the half cell come through kit buffers, as the PFD and logic drive them.
-.param first=100n seg=600n sink_hold=2.6u
+* follower then carries 23 uA against its output sink's 25 uA, so its output stage runs nearly
+* off: at ss_cold the pin current still moved by 64 nA over the last 200 ns of a 2.6 us hold,
+* and 5 us settles it within the model's 20 nA at every corner. The switch lines and the half
+* cell come through kit buffers, as the PFD and logic drive them.
+.param first=100n seg=600n sink_hold=5u
 .csparam sink_hold={sink_hold}
 .csparam first={first}
 .csparam seg={seg}

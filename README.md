@@ -128,6 +128,8 @@ would alone. The first cut's schematic macro took 5.8 CPU minutes in a quieter h
 | charge | blocks | 3 | 11.7 |
 | wake | blocks | 3 | 16 |
 | mismatch | blocks | 16 samples | 3.1 |
+| heldcode | blocks | 3 | 0.4 (tt, 2026-12-22, beside no other run) |
+| single | blocks | 3, each at -20 and 110 C | about 1 (ss_cold at 0.6 us a level, 2026-12-22; the bench now holds each level 1 us) |
 | chain | blocks | 3 | 4.6 |
 | forced | blocks | 3 | 4.9 |
 | pfd | blocks | 3 | 2.6 to 3.5 |

@@ -515,3 +515,18 @@ fixed yet; each stands in `signoff/pending`.
   behavioural source as 1; the bench writes `(1 - {up_alone})*v(test)`. With five normal pulses
   before test mode the up pair's bootstrapped gates had not yet left the operating point's
   levels at ss, -20 C (they take about 20 pulses of 0.4 ns), so the bench gives 40.
+- With its bias mended, the dump follower still loses the dump at both ends of the range cold.
+  After a step to 0.40 V with tm_dn alone the NMOS input pair has no tail current, the output
+  sink wins and the dump falls to 0.11 V; it returns only when out reaches 0.60 to 0.65 V
+  (0.43 V from out at 0.50 V at every corner at -20 C). At 1.05 V the dump stands 45 to 62 mV
+  above out. Two attempts on the schematic, neither kept: a low-threshold input pair (the top
+  end got worse, dump 1.45 V at 1.05 V out), and a PMOS input pair summed into the mirror load
+  through NMOS mirrors, which held the dump within 10 mV of out from 0.40 to 1.00 V at ss,
+  -20 C but left the top end as it was and cost 10 uA. Both stay listed (single_dump,
+  dump_follower_range).
+  The top end's cause: at ss, -20 C the follower's long PMOS mirror load (L 4) needs 1.27 V
+  of source-gate voltage, so its diode node sits at 0.35 V and the NMOS pair leaves saturation
+  above about 1.0 V. A mirror of L 2 and four fingers, the same area, held the dump within 1 mV
+  of out up to 1.05 V with tm_dn alone on the schematic; with tm_up alone the output stage must
+  then source 45 uA (the up current's 20 and its own 25 uA sink), and the dump stayed 28 mV low
+  at 1.05 V. Neither change is in the layout yet.

@@ -4,7 +4,10 @@
 waits 160 reference cycles, checks that done is high, reads code[5:0], forces that code through
 code_frc and code_in, holds tm_up and tm_dn with cpout at 0.9 V and measures the pin current,
 which is then Iup - Idn. A part passes when done is high and the residual is 1.0 % of 20 uA or
-less. You run both targets with `make trim-proc`:
+less. The code is then held over supply and temperature: the held-code row of
+`signoff/blocks.toml` (`benches/heldcode.sp`) holds the code that is best at 27 C, 1.8 V and reads
+Iup - Idn at 1.62 and 1.98 V, -20 and 110 C, within 0.24 % for tt, ss and ff parts on the drawn
+core. You run both targets with `make trim-proc`:
 
 | command | part under test |
 |---|---|

@@ -34,31 +34,36 @@ line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every miss is on the
 
 Every figure below is from the drawn core's merged extraction (`make extracted`) with the
 other blocks as schematics, except the logic rows. signoff labels such rows "schematic",
-because only cp_core has a layout. The figures come from the second clean-clone run of
-`.ci/run` on commit 665a523 (`build/signoff/cptrim/spec/table.md` of that run), and the single
-`signoff sim signoff/cptrim.toml BENCH --samples 0` runs made before it gave the same figures at
-every corner.
+because only cp_core has a layout. The figures come from the clean-clone run of `.ci/run` on
+commit ea8d7ff (2026-12-22; `build/signoff/*/spec/table.md` and `values.csv` of that run), except
+the model row: in that run the model bench gave no value at ss_cold, and its row comes from
+`signoff sim signoff/cptrim.toml model --samples 0` on commit 3960807, which holds the bench's
+last segment longer (doc/failures.md). The held-code, single-current and dump rows are rows of
+`signoff/blocks.toml`.
 
 | row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
-| residual \|Iup-Idn\| after trim at 0.9 V, read once settled in test mode | <= 1.0 % | 0.966 % | 0.585 % | 0.884 % | macro |
-| residual under mismatch, mean + 3 sigma (16 seeds) | <= 1.5 % | 1.93 % (mean 0.82 %, sigma 0.37 %) | | | macro, 16 samples (second clean-clone run) |
-| residual, stretch | <= 0.5 % | 0.966 % | | | macro |
-| mismatch 0.50 to 1.05 V at 1.62 V, worse of -20 and 110 C | <= 2 % | 2.64 % | 2.51 % | 2.13 % | compliance |
-| each current 0.50 to 1.05 V against 0.9 V, worse of -20 and 110 C | within 5 % | 2.19 % | 3.80 % | 1.39 % | compliance |
-| mismatch 0.40 to 1.20 V, stretch | <= 2 % | 6.19 % | 6.76 % | 7.82 % | compliance |
-| current 0.40 to 1.20 V, stretch | within 5 % | 18.1 % | 37.0 % | 38.6 % | compliance |
-| smallest trim step | >= 0.4 % | 0.450 % | 0.460 % | 0.463 % | codesweep |
-| largest trim step | <= 0.6 % | 0.528 % | 0.534 % | 0.533 % | codesweep |
-| trim reach from mid-code | >= 12 % | 15.4 % | 15.7 % | 15.4 % | codesweep |
-| untrimmed \|Iup-Idn\| at code 32, reported | | 0.05 % | 2.61 % | 0.13 % | codesweep |
+| residual \|Iup-Idn\| after trim at 0.9 V, trimmed and read at the same corner, read once settled in test mode | <= 1.0 % | 0.804 % | 0.372 % | 0.893 % | macro |
+| \|Iup-Idn\| at 0.9 V with the code best at 27 C, 1.8 V held, worst of 1.62/1.98 V and -20/110 C, for the corner's process | <= 1.0 % (blocks) | 0.202 % | 0.209 % | 0.237 % | heldcode |
+| residual under mismatch, mean + 3 sigma (16 seeds) | <= 1.5 % | 1.85 % (mean 0.68 %, sigma 0.39 %) | | | macro, 16 samples |
+| residual, stretch | <= 0.5 % | 0.804 % | | | macro |
+| mismatch 0.50 to 1.05 V at 1.62 V, worse of -20 and 110 C | <= 2 % | 2.73 % | 2.84 % | 2.62 % | compliance |
+| each current alone at DC, 0.50 to 1.05 V at 1.62 V against 0.9 V, gates set by line edges, worse of -20 and 110 C | within 5 % (blocks) | 0.097 % | 0.117 % | 0.092 % | single |
+| each current 0.50 to 1.05 V against 0.9 V on a 0.8 V/us ramp, gates started by .ic, worse of -20 and 110 C | within 5 % | 1.57 % | 1.67 % | 1.50 % | compliance |
+| dump against out with a lone 20 uA in the dump follower, 0.50 to 1.05 V after a step to 0.40 V, worse of -20 and 110 C | <= 25 mV (blocks) | 437 mV | 434 mV | 424 mV | single |
+| mismatch 0.40 to 1.20 V, stretch | <= 2 % | 6.26 % | 7.04 % | 7.66 % | compliance |
+| current 0.40 to 1.20 V, stretch | within 5 % | 36.2 % | 20.1 % | 38.5 % | compliance |
+| smallest trim step | >= 0.4 % | 0.459 % | 0.457 % | 0.470 % | codesweep |
+| largest trim step | <= 0.6 % | 0.527 % | 0.516 % | 0.531 % | codesweep |
+| trim reach from mid-code | >= 12 % | 15.4 % | 15.3 % | 15.4 % | codesweep |
+| untrimmed \|Iup-Idn\| at code 32, reported | | 0.29 % | 0.37 % | 0.39 % | codesweep |
 | trim_en to done | <= 160 cycles | 158.3 | 158.3 | 158.3 | macro |
-| trimmed code against the best code of a settled sweep of the same pump | within 1 | 2 (34 / 32) | 1 (28 / 27) | 2 (34 / 32) | macro |
-| charge against phase error, deviation from a line | <= 3 % | 0.40 % | 2.95 % | 0.48 % | linearity |
-| supply current, normal mode, with the flow's 25.8 uA for the logic | <= 200 uA | 215.5 uA | | | macro |
-| supply current, trim, with the flow's 106.7 uA for the logic | <= 450 uA | 445.3 uA | | | macro |
-| buffer phase margin, worse of two loads | >= 60 deg | 85.9 deg | 98.3 deg | 73.7 deg | buffer (second clean-clone run) |
-| model against transistors, charge a pulse at 9 codes | <= 0.3 % | 0.117 % | 0.168 % | 0.108 % | model (second clean-clone run) |
+| trimmed code against the best code of a settled sweep of the same pump | within 1 | 2 (33 / 31) | 1 (32 / 31) | 2 (33 / 31) | macro |
+| charge against phase error, deviation from a line | <= 3 % | 0.47 % | 0.72 % | 0.31 % | linearity |
+| supply current, normal mode: vdd pin, with 25.8 uA estimated for the logic by the flow; the 10 uA into ibias is not included | <= 200 uA | 215.2 uA | | | macro |
+| supply current, trim: vdd pin, with 106.7 uA estimated for the logic by the flow; the 10 uA into ibias is not included | <= 450 uA | 444.5 uA | | | macro |
+| buffer phase margin, worse of two loads | >= 60 deg | 85.9 deg | 98.3 deg | 73.7 deg | buffer |
+| model against transistors, charge a pulse at 9 codes | <= 0.3 % | 0.147 % | 0.088 % | 0.069 % | model (commit 3960807) |
 | logic bench failures (721 trims around the model) | 0 | 0 | | | logic |
 | outputs unknown after reset (Icarus) | 0 | 0 | | | reset |
 | flow violations, setup and hold slack, worst of slow and fast with a 5 % derate | 0, >= 0, >= 0 | 0, 0.627 ns, 0.147 ns | | | flow |
@@ -99,18 +104,20 @@ The datasheet is `doc/datasheet.md`.
 CI runs every bench at its corners, samples and faults, one ngspice run a core, and must stay
 within 150 CPU minutes, since a machine may have only 2 cores. `.ci/run` prints the wall and CPU
 minutes of each configuration's `signoff run` and of the whole run at its end. The whole run is
-well over that budget (listed as `ci_cpu`). The second clean-clone run of this tree (`bash
-.ci/run` with an empty HOME on 8 shared cores, 2026-12-21) printed:
+well over that budget (listed as `ci_cpu`). The clean-clone run of commit ea8d7ff (`bash
+.ci/run` with an empty HOME on 8 shared cores, 2026-12-22) printed:
 
 | configuration | wall minutes | CPU minutes | verdict |
 |---|---|---|---|
-| signoff/cp_core.toml | 3.55 | 4.14 | SIGNOFF PASS |
-| signoff/blocks.toml | 69.14 | 237.98 | SIGNOFF OPEN |
-| signoff/cptrim.toml | 89.15 | 418.22 | SIGNOFF OPEN |
-| whole run | 89.50 | 660.70 | exit 0 |
+| signoff/cp_core.toml | 5.36 | 6.16 | SIGNOFF PASS |
+| signoff/blocks.toml | 77.54 | 270.35 | SIGNOFF OPEN |
+| signoff/cptrim.toml | 96.87 | 423.68 | SIGNOFF FAIL: the model bench at ss_cold gave no value |
+| whole run | 97.08 | 700.42 | exit 1 |
 
-The three configurations ran side by side, and in that run the charge and wake benches timed
-out at 30 minutes (their rows are pending; their patience is now 60 minutes). In the first
+Every other failing row in that run was on the pending list. Commit 3960807 holds the model
+bench's last segment 5 us, and the bench then passes at every corner in `signoff sim` runs; a
+clean-clone run of that commit was started at 06:05 and its result is written below when it
+ends. Up to three schematic scratch runs shared the machine with that run. In the first
 clean-clone run, with the configurations one after another, the blocks alone took 183 CPU
 minutes and 34.7 minutes of wall time, of which the wake, mismatch and charge benches took
 about 55, 52 and 44. The macro bench's 19 runs take about 12 CPU minutes each.

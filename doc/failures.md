@@ -530,3 +530,11 @@ fixed yet; each stands in `signoff/pending`.
   of out up to 1.05 V with tm_dn alone on the schematic; with tm_up alone the output stage must
   then source 45 uA (the up current's 20 and its own 25 uA sink), and the dump stayed 28 mV low
   at 1.05 V. Neither change is in the layout yet.
+- The clean-clone run of ea8d7ff ended SIGNOFF FAIL on cptrim: the model bench at ss_cold gave
+  no value, because its last segment (code 63, the up current in the dump, the sink alone at
+  the pin) still moved by 64 nA over its last 200 ns against the model's 20 nA. With its bias
+  mended the follower's output sink (25 uA) takes the 23 uA of code 63 with its output stage
+  nearly off, and settles over microseconds; before, the dump rose to a throttled state that
+  settled at once. Fix: the segment is held 5 us; the model bench then passes at every corner
+  (0.147, 0.088 and 0.069 %). The follower's margin at code 63 is thin and is listed under
+  dump_follower_ff_hot.

@@ -3,8 +3,10 @@
 All runs on this page were made on the tree of the commit "PFD: cross-coupled nand pair on every
 output pair", before the down switches of the drawn core were reordered and the PFD's down
 complement lines strengthened (doc/failures.md, "Extracted core and supply current"). On the
-present tree the macro at tt trims to 34 against a best of 32 (README), and the PFD's skews are
-1.33, 2.5 and 1.01 ps at tt, ss_cold and ff_hot.
+present tree the macro at tt trims to 33 against a best of 31 (README), and the PFD's skews are
+1.02 to 2.215 ps over the three corners. The bias reference fix, which came after these runs,
+moved the untrimmed mismatch at ss_cold from 2.61 % to 0.37 % and the best code to 31 at every
+locked corner.
 
 The locked corners pair slow silicon with the low supply, the cold end and high resistors and
 capacitors (ss_cold), and fast silicon with the high supply, the hot end and low passives
@@ -127,7 +129,10 @@ crossings with the same figures. The precharge bench in `signoff/blocks.toml` ha
 there (best code 27), against 0.34 % or less at the other crossings. The row is reported and has
 no limit, and the reach of 15.7 % covers it. The locked ss_cold gives the same 2.61 % and code
 27 (`doc/sweeps.md`), so it comes from slow silicon at the cold end and the low supply, not from
-the passives. ss_low_hot, the same silicon and supply when hot, gives 0.12 %.
+the passives. ss_low_hot, the same silicon and supply when hot, gives 0.12 %. The cause was
+found later: the up reference in cp_bias carried a steering-switch copy that the pump no longer
+has, whose drop starved the reference units cold at low supply (doc/failures.md, "Held code and
+the dump follower's bias"); it has been removed, and these crossings have not been rerun.
 
 ## What was not run
 

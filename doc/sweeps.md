@@ -10,8 +10,10 @@ are the three locked ones, and the outputs land in `build/sweeps` and `build/fb_
 All runs on this page were made on the tree of the commit "PFD: cross-coupled nand pair on every
 output pair", before the down switches of the drawn core were reordered and the PFD's down
 complement lines strengthened (doc/failures.md, "Extracted core and supply current"). On the
-present tree the macro at tt trims to 34 against a best of 32 (README), and the PFD's skews are
-1.33, 2.5 and 1.01 ps at tt, ss_cold and ff_hot.
+present tree the macro at tt trims to 33 against a best of 31 (README), and the PFD's skews are
+1.02 to 2.215 ps over the three corners. The bias reference fix, which came after these runs,
+moved the untrimmed mismatch at ss_cold from 2.61 % to 0.37 % and the best code to 31 at every
+locked corner.
 
 In every run below the pump core is the drawn core's merged extraction (`make extracted`). The
 bias block, the PFD, the buffer, the comparator, the replica node and the kit's standard cells

@@ -130,9 +130,10 @@ there (best code 27), against 0.34 % or less at the other crossings. The row is 
 no limit, and the reach of 15.7 % covers it. The locked ss_cold gives the same 2.61 % and code
 27 (`doc/sweeps.md`), so it comes from slow silicon at the cold end and the low supply, not from
 the passives. ss_low_hot, the same silicon and supply when hot, gives 0.12 %. The cause was
-found later: the up reference in cp_bias carried a steering-switch copy that the pump no longer
-has, whose drop left the reference units 70 to 80 mV less drain voltage than the pump's (doc/failures.md, "Held code and
-the dump follower's bias"); it has been removed, and these crossings have not been rerun.
+found later. The up reference in cp_bias carried a steering-switch copy that the pump no longer
+has, and its drop left the reference units 70 to 80 mV less drain voltage than the pump's
+(doc/failures.md, "Held code and the dump follower's bias"). The copy has been removed, and
+these crossings have not been rerun.
 
 ## What was not run
 

@@ -114,10 +114,12 @@ well over that budget (listed as `ci_cpu`). The clean-clone run of commit ea8d7f
 | signoff/cptrim.toml | 96.87 | 423.68 | SIGNOFF FAIL: the model bench at ss_cold gave no value |
 | whole run | 97.08 | 700.42 | exit 1 |
 
-Every other failing row in that run was on the pending list. Commit 3960807 holds the model
-bench's last segment 5 us, and the bench then passes at every corner in `signoff sim` runs; a
-clean-clone run of that commit was started at 06:05 and its result is written below when it
-ends. Up to three schematic scratch runs shared the machine with that run. In the first
+Every other failing row in that run was on the pending list. Up to three scratch runs of the
+schematic shared the machine with it. Commit 3960807 holds the model bench's last segment 5 us,
+and the bench then passes at every corner in `signoff sim` runs. A clean-clone run of that
+commit was started at 06:04. When this text was written (07:35) its cp_core configuration had
+ended SIGNOFF PASS and its blocks configuration SIGNOFF OPEN, and cptrim was still running, so
+that run's whole verdict is not known here. In the first
 clean-clone run, with the configurations one after another, the blocks alone took 183 CPU
 minutes and 34.7 minutes of wall time, of which the wake, mismatch and charge benches took
 about 55, 52 and 44. The macro bench's 19 runs take about 12 CPU minutes each.

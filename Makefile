@@ -50,15 +50,24 @@ flow:
 
 # The configurations run side by side, each with its log in build/, and each one's wall and CPU
 # seconds go to build/signoff-times.txt, which .ci/run prints. Every configuration runs to its
-# verdict even when another fails.
+# verdict even when another fails. The cores are shared out rather than each configuration taking
+# them all: cptrim, about five eighths of the simulation, gets five eighths of them, and blocks and
+# cp_core the rest each. One codesweep run took 63 CPU s alone, 75 s each with eight at once and
+# 89 s each with sixteen at once on the 8 cores here, so sixteen ngspice runs at a time (each
+# configuration on every core) cost about a fifth more CPU than eight.
+NPROC := $(shell nproc)
+JOBS_MAIN := $(shell j=$$(( $(NPROC) * 5 / 8 )); [ $$j -ge 1 ] || j=1; echo $$j)
+JOBS_REST := $(shell j=$$(( $(NPROC) - $(NPROC) * 5 / 8 )); [ $$j -ge 1 ] || j=1; echo $$j)
+
 signoff: rtl layout extracted
 	@: > build/signoff-times.txt
 	@status=0; pids=""; \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  echo "signoff run $$config (log in build/signoff-$$name.log)"; \
+	  case $$name in cptrim) jobs=$(JOBS_MAIN) ;; *) jobs=$(JOBS_REST) ;; esac; \
+	  echo "signoff run $$config -j $$jobs (log in build/signoff-$$name.log)"; \
 	  /usr/bin/time -a -o build/signoff-times.txt -f "$$config %e %U %S" \
-	    signoff run $$config > build/signoff-$$name.log 2>&1 & pids="$$pids $$!"; \
+	    signoff run $$config -j $$jobs > build/signoff-$$name.log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(CONFIGS); do cat build/signoff-$$(basename $$config .toml).log; done; \

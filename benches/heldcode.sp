@@ -35,7 +35,8 @@ set keep = "$curplot"
 
 * trim condition: the best code from code 32, each code held for dwell and read over its last
 * read_span. With the gates started by the fixture, a code settles within 1 nA in 50 ns (the
-* mismatch bench's reads); a 5 us start moved the reads by less than that.
+* mismatch bench's reads). A run with a 5 us start and reads at 5 us, at tt and ss_cold, gave
+* the same held and trim-condition figures as this one to within 0.0001 %.
 echo "heldcode: trim at 27 C, 1.8 V"
 alterparam vdd=1.8
 alterparam code=32

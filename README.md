@@ -35,10 +35,9 @@ line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every miss is on the
 Every figure below is from the drawn core's merged extraction (`make extracted`) with the
 other blocks as schematics, except the logic rows. signoff labels such rows "schematic",
 because only cp_core has a layout. The figures come from the clean-clone run of `.ci/run` on
-commit ea8d7ff (2026-12-22; `build/signoff/*/spec/table.md` and `values.csv` of that run), except
-the model row: in that run the model bench gave no value at ss_cold, and its row comes from
-`signoff sim signoff/cptrim.toml model --samples 0` on commit 3960807, which holds the bench's
-last segment longer (doc/failures.md). The held-code, single-current and dump rows are rows of
+commit 3960807 (2026-12-22; `build/signoff/*/spec/table.md` and `values.csv` of that run); every
+figure that the run of commit ea8d7ff also gave came out the same, and that run's model bench
+gave no value at ss_cold (doc/failures.md). The held-code, single-current and dump rows are rows of
 `signoff/blocks.toml`.
 
 | row | limit | tt | ss_cold | ff_hot | bench |
@@ -63,7 +62,7 @@ last segment longer (doc/failures.md). The held-code, single-current and dump ro
 | supply current, normal mode: vdd pin, with 25.8 uA estimated for the logic by the flow; the 10 uA into ibias is not included | <= 200 uA | 215.2 uA | | | macro |
 | supply current, trim: vdd pin, with 106.7 uA estimated for the logic by the flow; the 10 uA into ibias is not included | <= 450 uA | 444.5 uA | | | macro |
 | buffer phase margin, worse of two loads | >= 60 deg | 85.9 deg | 98.3 deg | 73.7 deg | buffer |
-| model against transistors, charge a pulse at 9 codes | <= 0.3 % | 0.147 % | 0.088 % | 0.069 % | model (commit 3960807) |
+| model against transistors, charge a pulse at 9 codes | <= 0.3 % | 0.147 % | 0.088 % | 0.069 % | model |
 | logic bench failures (721 trims around the model) | 0 | 0 | | | logic |
 | outputs unknown after reset (Icarus) | 0 | 0 | | | reset |
 | flow violations, setup and hold slack, worst of slow and fast with a 5 % derate | 0, >= 0, >= 0 | 0, 0.627 ns, 0.147 ns | | | flow |
@@ -104,22 +103,23 @@ The datasheet is `doc/datasheet.md`.
 CI runs every bench at its corners, samples and faults, one ngspice run a core, and must stay
 within 150 CPU minutes, since a machine may have only 2 cores. `.ci/run` prints the wall and CPU
 minutes of each configuration's `signoff run` and of the whole run at its end. The whole run is
-well over that budget (listed as `ci_cpu`). The clean-clone run of commit ea8d7ff (`bash
-.ci/run` with an empty HOME on 8 shared cores, 2026-12-22) printed:
+well over that budget (listed as `ci_cpu`). The clean-clone run of commit 3960807 (`bash
+.ci/run` with an empty HOME on 8 cores, 2026-12-22), with each configuration on all 8 cores,
+printed:
 
 | configuration | wall minutes | CPU minutes | verdict |
 |---|---|---|---|
-| signoff/cp_core.toml | 5.36 | 6.16 | SIGNOFF PASS |
-| signoff/blocks.toml | 77.54 | 270.35 | SIGNOFF OPEN |
-| signoff/cptrim.toml | 96.87 | 423.68 | SIGNOFF FAIL: the model bench at ss_cold gave no value |
-| whole run | 97.08 | 700.42 | exit 1 |
+| signoff/cp_core.toml | 5.33 | 6.01 | SIGNOFF PASS |
+| signoff/blocks.toml | 84.73 | 293.08 | SIGNOFF OPEN |
+| signoff/cptrim.toml | 110.61 | 498.03 | SIGNOFF OPEN |
+| whole run | 111.00 | 797.53 | every project test passed |
 
-Every other failing row in that run was on the pending list. Up to three scratch runs of the
-schematic shared the machine with it. Commit 3960807 holds the model bench's last segment 5 us,
-and the bench then passes at every corner in `signoff sim` runs. A clean-clone run of that
-commit was started at 06:04. When this text was written (07:35) its cp_core configuration had
-ended SIGNOFF PASS and its blocks configuration SIGNOFF OPEN, and cptrim was still running, so
-that run's whole verdict is not known here. In the first
+The project's CI for that commit stopped at its 120-minute limit, before cptrim had ended (cp_core
+5.79 and blocks 97.43 minutes there). Since then `make signoff` shares the cores out: cptrim
+gets five eighths of them and each other configuration the rest (see the Makefile), because
+sixteen ngspice runs at once cost about a fifth more CPU each than eight. The macro bench took
+12.85 CPU minutes alone at tt (commit 3960807, 2026-12-22). A clean-clone run with the shared
+cores was started at 15:44 on 2026-12-22; its times are not in this text. In the first
 clean-clone run, with the configurations one after another, the blocks alone took 183 CPU
 minutes and 34.7 minutes of wall time, of which the wake, mismatch and charge benches took
 about 55, 52 and 44. The macro bench's 19 runs take about 12 CPU minutes each.

@@ -66,10 +66,9 @@ mode with cpout held at 0.9 V.
 ## Characteristics
 
 Every figure comes from the drawn core's merged extraction with the other blocks as
-schematics (signoff labels such rows "schematic"), from the clean-clone CI run of commit ea8d7ff
+schematics (signoff labels such rows "schematic"), from the clean-clone CI run of commit 3960807
 that the README names. The supply currents at ss_cold and ff_hot come from `signoff sim
-signoff/cptrim.toml macro --samples 0` on commit dcd7dae (the same circuits), and the model row
-from `signoff sim signoff/cptrim.toml model --samples 0` on commit 3960807. The three columns
+signoff/cptrim.toml macro --samples 0` on commit dcd7dae (the same circuits). The three columns
 are the locked corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, high R and C) and ff_hot
 (ff, 1.98 V, 110 C, low R and C). A figure marked with a star misses its limit and is listed in
 `signoff/pending`.

@@ -488,6 +488,12 @@ fixed yet; each stands in `signoff/pending`.
   so the blocks' failure kept cptrim from running at all, and the blocks alone took 34.7
   minutes of wall time and 183 CPU minutes. Fix: the three configurations run side by side to
   their own verdicts, each with its log in build/.
+- The project's CI for commit 3960807 stopped at its 120-minute limit with cptrim still running
+  (blocks took 97.43 minutes there against 84.73 here). Each configuration ran on every core,
+  so sixteen ngspice runs shared eight cores, and a codesweep run then took 89 CPU s against
+  75 s with eight at once and 63 s alone. Fix: `make signoff` shares the cores out, five eighths
+  to cptrim and the rest to each other configuration. The whole run is still about five times
+  its CPU budget (`ci_cpu`).
 
 ## Held code and the dump follower's bias
 

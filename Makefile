@@ -50,14 +50,14 @@ flow:
 
 # The configurations run side by side, each with its log in build/, and each one's wall and CPU
 # seconds go to build/signoff-times.txt, which .ci/run prints. Every configuration runs to its
-# verdict even when another fails. The cores are shared out rather than each configuration taking
-# them all: cptrim, about five eighths of the simulation, gets five eighths of them, and blocks and
-# cp_core the rest each. One codesweep run took 63 CPU s alone, 75 s each with eight at once and
-# 89 s each with sixteen at once on the 8 cores here, so sixteen ngspice runs at a time (each
-# configuration on every core) cost about a fifth more CPU than eight.
+# verdict even when another fails. cptrim, the longer one (about five eighths of the CPU), may
+# use every core and each other configuration half of them, so that a configuration with few runs
+# left leaves its cores to the other. One codesweep run took 63 CPU s alone, 75 s each with eight
+# at once and 89 s each with sixteen at once on an 8-core machine (doc/failures.md, Clean-clone
+# runs, on a fixed split of the cores that this replaced).
 NPROC := $(shell nproc)
-JOBS_MAIN := $(shell j=$$(( $(NPROC) * 5 / 8 )); [ $$j -ge 1 ] || j=1; echo $$j)
-JOBS_REST := $(shell j=$$(( $(NPROC) - $(NPROC) * 5 / 8 )); [ $$j -ge 1 ] || j=1; echo $$j)
+JOBS_MAIN := $(NPROC)
+JOBS_REST := $(shell j=$$(( $(NPROC) / 2 )); [ $$j -ge 1 ] || j=1; echo $$j)
 
 signoff: rtl layout extracted
 	@: > build/signoff-times.txt

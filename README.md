@@ -115,14 +115,13 @@ printed:
 | whole run | 111.00 | 797.53 | every project test passed |
 
 The project's CI for that commit stopped at its 120-minute limit, before cptrim had ended (cp_core
-5.79 and blocks 97.43 minutes there). Since then `make signoff` shares the cores out: cptrim
-gets five eighths of them and each other configuration the rest (see the Makefile), because
-sixteen ngspice runs at once cost about a fifth more CPU each than eight. The macro bench took
-12.85 CPU minutes alone at tt (commit 3960807, 2026-12-22). A clean-clone run with the shared
-cores was started at 15:44 on 2026-12-22; its times are not in this text. In the first
+5.79 and blocks 97.43 minutes there). `make signoff` now lets cptrim use every core and each
+other configuration half of them (see the Makefile and doc/failures.md); no clean-clone run
+of that sharing had ended when this was written. The macro bench took 12.85 CPU minutes alone at tt
+(ngspice on that run's tt deck). In the first
 clean-clone run, with the configurations one after another, the blocks alone took 183 CPU
 minutes and 34.7 minutes of wall time, of which the wake, mismatch and charge benches took
-about 55, 52 and 44. The macro bench's 19 runs take about 12 CPU minutes each.
+about 55, 52 and 44.
 
 Single runs below were timed with `/usr/bin/time signoff sim CONFIG BENCH --samples 0` on an
 8-core machine that 8 to 14 other runs shared (2026-12-21), so each took more CPU time than it

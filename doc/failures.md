@@ -489,11 +489,17 @@ fixed yet; each stands in `signoff/pending`.
   minutes of wall time and 183 CPU minutes. Fix: the three configurations run side by side to
   their own verdicts, each with its log in build/.
 - The project's CI for commit 3960807 stopped at its 120-minute limit with cptrim still running
-  (blocks took 97.43 minutes there against 84.73 here). Each configuration ran on every core,
-  so sixteen ngspice runs shared eight cores, and a codesweep run then took 89 CPU s against
-  75 s with eight at once and 63 s alone. Fix: `make signoff` shares the cores out, five eighths
-  to cptrim and the rest to each other configuration. The whole run is still about five times
-  its CPU budget (`ci_cpu`).
+  (blocks took 97.43 minutes there against 84.73 in the clean-clone run of the same commit on
+  the 8-core machine of this work). Each configuration ran on every core, so sixteen ngspice
+  runs shared eight cores, and a codesweep run then took 89 CPU s against 75 s with eight at
+  once and 63 s alone. A first fix gave cptrim a fixed five of the eight cores and the others
+  three: in its clean-clone run (stopped after 64 minutes, when 17 of cptrim's 19 macro runs had
+  ended) each macro run still took 17.8 to 20.9 minutes of wall time, against 12.85 CPU minutes
+  alone, so eight runs at once cost about as much as sixteen for this deck, and cptrim's last
+  runs would have had five cores while the blocks' three stood idle. Fix: cptrim may use every
+  core and each other configuration half of them, so that twelve runs share the cores at most
+  and a configuration near its end leaves its cores to the other. This does not bring the whole
+  run near its CPU budget (`ci_cpu`), which needs fewer or cheaper simulations.
 
 ## Held code and the dump follower's bias
 

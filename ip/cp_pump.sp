@@ -122,19 +122,42 @@ xfbg fbias enfb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 
 * dump follower: two-stage Miller amplifier in unity gain from out to dump. A second stage is
 * needed because the dump carries Iup - Idn (3.2 uA at code 0 or 63): one stage of 100 uS would
 * leave 32 mV between dump and out, and the switch nodes would carry that onto out.
+* The input is rail to rail over 0.40 to 1.05 V at 1.62 V: at ss, -20 C the NMOS pair needs
+* about 0.75 V of gate-source voltage and has no tail headroom below about 0.6 V, and a standard
+* PMOS needs about 1.1 V, so the PMOS pair is low-threshold and takes over below that.
 xft ftail fbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 16 um2 a side, small for little load on the replica node
 xfia fmir dump ftail vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xfib fx out ftail vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* long mirror, so its offset adds little to the pair's
-xfla fmir fmir vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xflb fx fmir vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* Output stage: 25 uA at the mirror's current a square, so little systematic offset, and short,
-* so its gate (fx) stays light enough to settle in a few cycles. The sink takes a whole 20 uA
-* when only the up current is steered to the dump (tm_dn alone, or a long down pulse).
-xfo dump fx vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=5 mult=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* mirror load, L 2 at W/L 8: it needs about 1.16 V at ss, -20 C, so fmir stays near 0.46 V and
+* the NMOS pair stays saturated to 1.05 V (at L 4 the pair left saturation above about 1.0 V)
+xfla fmir fmir vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xflb fx fmir vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* PMOS pair for low out: 2.5 uA tail from fbias (half the diode's current through L 4) by a
+* PMOS mirror; the pair's currents are folded into the mirror load by NMOS mirrors, the dump
+* side's into fx and out's side into fmir, so both pairs push fx the same way
+xfpn pbias fbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfpd pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfpt ptail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* low threshold and W/L 8, 8 um2 a side, so the PMOS tail keeps its headroom at 0.40 V out at
+* ss, -20 C (a standard PMOS pair left a 0.5 V step to 0.40 V unsettled after 1 us at tt, -20 C)
+xfpa fna dump ptail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xfpb fnb out ptail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xfna fna fna vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfnb fnb fnb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfma fx fna vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfmb fmir fnb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Output stage: a 25 uA sink, which takes a whole 20 uA when only the up current is steered to
+* the dump (tm_dn alone, or a long down pulse), and a PMOS of 20 fingers, which sources 45 uA
+* when only the down current is (tm_up alone) within the 1.29 V that fx leaves it at 1.05 V out
+* at ss, -20 C (with 5 fingers the dump fell 28 mV below out there)
+xfo dump fx vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=20 mult=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xfs dump fbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=5 mult=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* Miller capacitor and nulling resistor, for 60 degrees with the 1.5 pF dump
+* Miller capacitor and nulling resistor, with the 1.5 pF dump. An AC run of the follower's lines
+* alone on the schematic (not a bench: loop broken at both pairs' dump inputs, ideal 5 uA bias)
+* gave 78 to 98 deg with none or 20 uA drawn from the dump, 51 to 62 deg with 20 uA into it at
+* tt and ss_cold and 32 deg at ff_hot, where the output PMOS then carries 5 uA; 68 to 79 dB
+* of loop gain at 1 kHz from 0.5 to 1.05 V out
 xfcc fz dump sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xfrz fxr fz vss sky130_fd_pr__res_high_po w=0.69 l=15
 

@@ -76,9 +76,18 @@ set devices {
     xft     nfet 2    2     1    ftail   fbias    vss
     xfia    nfet 4    2     2    fmir    dump     ftail
     xfib    nfet 4    2     2    fx      out      ftail
-    xfla    pfet 4    4     2    fmir    fmir     vdd
-    xflb    pfet 4    4     2    fx      fmir     vdd
-    xfo     pfet 2    0.5   5    dump    fx       vdd
+    xfla    pfet 4    2     4    fmir    fmir     vdd
+    xflb    pfet 4    2     4    fx      fmir     vdd
+    xfpn    nfet 2    4     1    pbias   fbias    vss
+    xfpd    pfet 2    2     1    pbias   pbias    vdd
+    xfpt    pfet 2    2     1    ptail   pbias    vdd
+    xfpa    plvt 4    1     2    fna     dump     ptail
+    xfpb    plvt 4    1     2    fnb     out      ptail
+    xfna    nfet 2    2     1    fna     fna      vss
+    xfnb    nfet 2    2     1    fnb     fnb      vss
+    xfma    nfet 2    2     1    fx      fna      vss
+    xfmb    nfet 2    2     1    fmir    fnb      vss
+    xfo     pfet 2    0.5   20   dump    fx       vdd
     xfs     nfet 2    2     5    dump    fbias    vss
     xfoff   pfet 0.42 0.15  1    fx      enf      vdd
     xfmn    nfet 0.84 0.15  1    fx      enf      fxr
@@ -113,7 +122,9 @@ set rows {
     n  {xcd xsdo xsdd xddo xddd xcbdo xcbdd xrbdo xrbdd xkdo xkdd}
     n  {xnksn xdtn xoffen xien xifn xib0n xib1n xib2n xib3n xib4n xib5n xihn}
     n  {xfbs xfbd xfbg xft xfia xfib xfs xfmn xfzn}
-    p  {xfla xflb xfo xfoff xfmp xfzp xfbp}
+    n  {xfpn xfna xfnb xfma xfmb}
+    p  {xfla xflb xfpd xfpt xfpa xfpb}
+    p  {xfo xfoff xfmp xfzp xfbp}
     b  {xcdump xfcc}
     r  {xfrz}
     s  {xsfix.0 xsfix.1}
@@ -294,13 +305,15 @@ proc mos_cell {type w l nf} {
     set name cp_core_${type}_w[fmt $w]_l[fmt $l]_f$nf
     if {[info exists ::cell_info($name)]} {return $name}
     set spice [list w [expr {$w * $nf}] l $l nf $nf m 1]
-    set generator sky130_fd_pr__${type}_01v8
+    # plvt: the low-threshold PMOS, whose gate layer is pfetlvt
+    set generator [dict get {nfet sky130_fd_pr__nfet_01v8 pfet sky130_fd_pr__pfet_01v8
+        plvt sky130_fd_pr__pfet_01v8_lvt} $type]
     set parameters [dict merge [sky130::${generator}_defaults] \
         [sky130::${generator}_convert $spice] {guard 0 topc 1 botc 0}]
     cellname create $name
     pushstack $name
     sky130::${generator}_draw $parameters
-    set gate [layer_box $type]
+    set gate [layer_box [dict get {nfet nfet pfet pfet plvt pfetlvt} $type]]
     set contacts [layer_box [string index $type 0]dc]
     set poly [layer_box pc]
     popstack
@@ -997,7 +1010,7 @@ proc draw_row {row base} {
                 }
                 set left [expr {min($left, $from - 0.3)}]
                 set right [expr {max($right, $end + 0.3)}]
-                if {[dict get $item type] eq "pfet"} {
+                if {[dict get $item type] in {pfet plvt}} {
                     set high [expr {max($high, $base + [dict get $item w])}]
                 }
             }

@@ -12,8 +12,16 @@ proc fail {message} {
     exit 1
 }
 
+# A SPICE number: digits with an optional scale suffix (Magic writes 1.03024k for a long perimeter)
 proc number {text} {
-    return [expr {[string is double -strict $text]}]
+    return [regexp -nocase {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)(e[-+]?[0-9]+)?(meg|[fpnumkgt])?$} $text]
+}
+
+proc value {text} {
+    regexp -nocase {^(.*?)(meg|[fpnumkgt])?$} $text -> digits suffix
+    set scale [dict get {"" 1 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9 t 1e12} \
+        [string tolower $suffix]]
+    return [expr {$digits * $scale}]
 }
 
 # Read the lines, joining SPICE continuations
@@ -139,7 +147,7 @@ proc merged {key members} {
                     set field [dict get {ad as as ad pd ps ps pd} $key]
                 }
                 if {![dict exists $values $field]} {fail "[lindex $member 0] lacks $field"}
-                set sum [expr {$sum + [dict get $values $field]}]
+                set sum [expr {$sum + [value [dict get $values $field]]}]
             }
             set value [format %.6g [expr {$sum / $count}]]
         }

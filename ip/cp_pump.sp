@@ -125,7 +125,8 @@ xfbg fbias enfb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 
 * The input is rail to rail over 0.40 to 1.05 V at 1.62 V: at ss, -20 C the NMOS pair needs
 * about 0.75 V of gate-source voltage and has no tail headroom below about 0.6 V, and a standard
 * PMOS needs about 1.1 V, so the PMOS pair is low-threshold and takes over below that.
-xft ftail fbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* NMOS tail: 2.5 uA, half the diode's current through L 4
+xft ftail fbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 16 um2 a side, small for little load on the replica node
 xfia fmir dump ftail vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xfib fx out ftail vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -133,11 +134,13 @@ xfib fx out ftail vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=2 mult=2 ad=1.16 as=1.16
 * the NMOS pair stays saturated to 1.05 V (at L 4 the pair left saturation above about 1.0 V)
 xfla fmir fmir vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xflb fx fmir vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* PMOS pair for low out: 2.5 uA tail from fbias (half the diode's current through L 4) by a
+* PMOS pair for low out: a 1.25 uA tail, twice the 0.63 uA that W/L 1/8 takes from fbias, by a
 * PMOS mirror; the pair's currents are folded into the mirror load by NMOS mirrors, the dump
-* side's into fx and out's side into fmir, so both pairs push fx the same way
-xfpn pbias fbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xfpd pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* side's into fx and out's side into fmir, so both pairs push fx the same way. With the NMOS
+* tail at 2.5 uA the follower draws 0.5 uA more than with one 5 uA NMOS pair: both followers
+* run in trim mode, where the supply current has 5.5 uA to spare.
+xfpn pbias fbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfpd pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfpt ptail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * low threshold and W/L 8, 8 um2 a side, so the PMOS tail keeps its headroom at 0.40 V out at
 * ss, -20 C (a standard PMOS pair left a 0.5 V step to 0.40 V unsettled after 1 us at tt, -20 C)
@@ -153,13 +156,16 @@ xfmb fmir fnb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps
 * at ss, -20 C (with 5 fingers the dump fell 28 mV below out there)
 xfo dump fx vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=20 mult=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xfs dump fbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=5 mult=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* Miller capacitor and nulling resistor, with the 1.5 pF dump. An AC run of the follower's lines
-* alone on the schematic (not a bench: loop broken at both pairs' dump inputs, ideal 5 uA bias)
-* gave 78 to 98 deg with none or 20 uA drawn from the dump, 51 to 62 deg with 20 uA into it at
-* tt and ss_cold and 32 deg at ff_hot, where the output PMOS then carries 5 uA; 68 to 79 dB
-* of loop gain at 1 kHz from 0.5 to 1.05 V out
-xfcc fz dump sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xfrz fxr fz vss sky130_fd_pr__res_high_po w=0.69 l=15
+* Miller capacitor (0.5 pF) and nulling resistor (about 86 kohm), with the 1.5 pF dump: the
+* small capacitor keeps the slew and bandwidth that the halved tails would lose (the charge
+* bench's 0.5 V points follow a 0.55 V output step within 130 ns), and the long resistor puts
+* the zero back near the unity-gain frequency. An AC run of the follower's lines alone on the
+* schematic (not a bench: loop broken at both pairs' dump inputs, ideal 5 uA bias) gave 64 to
+* 89 deg with none or 20 uA drawn from the dump and 29 to 59 deg with 20 uA into it, where the
+* output PMOS carries 5 uA (29 to 35 deg at ff); 67 to 79 dB of loop gain at 1 kHz from 0.5 to
+* 1.05 V out, at tt, ss_cold, ff_hot and ss and ff at 1.62 V, -20 and 110 C
+xfcc fz dump sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
+xfrz fxr fz vss sky130_fd_pr__res_high_po w=0.69 l=30
 
 * Off, the output stage's gate is held at vdd and the Miller capacitor is emptied onto the dump.
 * Started, the capacitor then needs only tens of mV, so the follower settles within a few cycles;

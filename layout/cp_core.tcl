@@ -73,13 +73,13 @@ set devices {
     xfbp    pfet 1    0.15  1    ibn     enfb     fbias
     xfbd    nfet 2    2     1    fbias   fbias    vss
     xfbg    nfet 0.42 0.15  1    fbias   enfb     vss
-    xft     nfet 2    2     1    ftail   fbias    vss
+    xft     nfet 2    4     1    ftail   fbias    vss
     xfia    nfet 4    2     2    fmir    dump     ftail
     xfib    nfet 4    2     2    fx      out      ftail
     xfla    pfet 4    2     4    fmir    fmir     vdd
     xflb    pfet 4    2     4    fx      fmir     vdd
-    xfpn    nfet 2    4     1    pbias   fbias    vss
-    xfpd    pfet 2    2     1    pbias   pbias    vdd
+    xfpn    nfet 1    8     1    pbias   fbias    vss
+    xfpd    pfet 1    2     1    pbias   pbias    vdd
     xfpt    pfet 2    2     1    ptail   pbias    vdd
     xfpa    plvt 4    1     2    fna     dump     ptail
     xfpb    plvt 4    1     2    fnb     out      ptail
@@ -96,12 +96,12 @@ set devices {
     xfzp    pfet 0.84 0.15  1    fz      enf      dump
     xdtn    nfet 0.42 0.15  1    dump    enb      out
     xdtp    pfet 0.84 0.15  1    dump    en       out
-    xfrz    res  0.69 15    1    fxr     vss      fz
+    xfrz    res  0.69 30    1    fxr     vss      fz
     xcbuo   cap  3.9  7.8   1    gup_out -        up
     xcbud   cap  3.9  7.8   1    gup_dump -       upb
     xcbdo   cap  3.9  7.8   1    gdn_out -        dn
     xcbdd   cap  3.9  7.8   1    gdn_dump -       dnb
-    xfcc    cap  22   22    1    fz      -        dump
+    xfcc    cap  15.5 15.5  1    fz      -        dump
     xcdump  cap  27.4 27.4  1    dump    -        vss
 }
 

@@ -212,7 +212,7 @@ from the scratch runs that doc/failures.md names.
    * - P2
      - major
      - During a phase error the dump carries a whole 20 uA.
-     - 1.5 pF MIM on each dump and a follower whose output stage sources and sinks 25 uA.
+     - 1.5 pF MIM on each dump and a follower with a 25 uA output sink and a 20-finger PMOS source.
      - Linearity bench at every corner (README).
    * - P3
      - blocker
@@ -231,8 +231,8 @@ from the scratch runs that doc/failures.md names.
    * - P5
      - blocker
      - The extracted macro alone would exceed the whole CI budget.
-     - ``make extracted`` merges the extraction's 1,298 fingers into 182 devices with mult and
-       keeps its 1,569 capacitors; every bench of ``signoff/cptrim.toml`` and
+     - ``make extracted`` merges the extraction's 1,360 fingers into 202 devices with mult and
+       keeps its 1,777 capacitors; every bench of ``signoff/cptrim.toml`` and
        ``signoff/blocks.toml`` simulates it through signoff's ``extracted`` key.
      - CI times printed by ``.ci/run`` (README).
    * - D1
@@ -258,9 +258,10 @@ from the scratch runs that doc/failures.md names.
      - ``heldcode``: within 0.24 % at every end.
    * - H2
      - major
-     - The follower's NMOS bias switch passed 2.4 of 5 uA cold; with tm_dn alone the dump rose 0.67 V.
-     - Transmission-gate bias switch.
-     - ``single``: currents within 0.12 %; dump still leaves out below 0.6 V (pending).
+     - Cold at 1.62 V the follower lost the dump: its bias switch starved it, its input pair
+       ran out of range.
+     - Transmission-gate bias switch; rail-to-rail input; 20-finger output PMOS.
+     - ``single``: dump within 1.6 mV of out at every corner.
 
 Replica decision under mismatch
 -------------------------------

@@ -47,11 +47,14 @@ surrounds the sink rows.
   the two down switches stand side by side after the cascode, so that each gate pin lies beside
   a stub of the switch node and both gates couple about equally onto it (1.3 and 1.8 fF)
 - the NMOS bit inverters and enables
-- the follower's NMOS and PMOS rows, and the nulling resistor
+- the follower's two NMOS rows (its bias, NMOS input pair, tail and output sink; the PMOS
+  pair's tail bias and its folding mirrors) and two PMOS rows (the mirror load with the
+  low-threshold PMOS input pair and its tail; the output PMOS with the enable switches), and the
+  nulling resistor
 - four rows of unit switches (0.42/0.15 PMOS, one per unit, drawn as one multi-finger device for
   each bit and switch)
 
-The pump's 1.5 pF dump capacitor and 1 pF Miller capacitor stand above the unit array in the
+The pump's 1.5 pF dump capacitor and 0.5 pF Miller capacitor stand above the unit array in the
 pump's own half, the Miller capacitor over the dump capacitor, and their terminals drop on m4
 beside the dump capacitor into the channel of the follower's PMOS row. Every MOS row has well or
 substrate taps at both ends and every 12 um, joined by a tie strip under the row. The 2/0.15
@@ -72,13 +75,14 @@ the schematic's units.
 
 ## Extraction and the simulated netlist
 
-`signoff extract` writes one device per finger: 1,298 devices for the core (1,140 PMOS, 144
-NMOS, 12 MIM capacitors, 2 resistors, with 24 and 10 shorted dummies among them), and a bench
+`signoff extract` writes one device per finger: 1,360 devices for the core (1,184 PMOS, 8
+low-threshold PMOS, 154 NMOS, 12 MIM capacitors, 2 resistors, with 34 shorted dummies among
+them), and a bench
 on it runs about eight times slower than on the schematic's count. `make extracted` therefore
 runs the extraction and then `scripts/merge_extracted.tcl`, which merges
 parallel fingers of equal model, W and L on the same nets into one device with m and mult equal
 to their count and keeps every wiring capacitor. The result,
-`build/extracted/cp_core_merged.spice`, has 182 devices, and `signoff/cp_core.toml` signs off on
+`build/extracted/cp_core_merged.spice`, has 202 devices, and `signoff/cp_core.toml` signs off on
 it through its `extracted` key. The kit draws mismatch from mult, so a merged device has the
 spread of its fingers together. On the core's code-step bench at typical both netlists give a
 smallest step of 0.4891 %, the merged one in 72 s of CPU and Magic's in 573 s.
@@ -88,24 +92,29 @@ garbled, a truncated and a missing input, which must fail.
 
 ## Figures
 
-From the layout as `make layout` draws it, extracted by `signoff extract`:
+From the layout as `make layout` draws it on the commit "Dump follower: tails halved ...",
+extracted by `signoff extract` and merged by `make extracted`. A net's capacitance is the
+sum of the merged netlist's wiring capacitors on it (devices' own capacitances not included);
+the outline is the GDS's bounding box, and the area is signoff's drc figure (cp_core.area_um2).
 
 | figure | value |
 |---|---|
-| outline | 184 x 203 um (37,320 um2 as signoff measures it) |
-| devices | 1,298 fingers, 182 after merging |
-| wiring capacitance, whole core | 4,985 fF |
-| out_m, out_r | 33.0 fF each |
-| switch nodes sw_up, sw_dn (each pump) | 13.7 fF, 11.4 fF |
-| bootstrapped gates gup_out, gup_dump, gdn_out, gdn_dump | 14.2, 12.5, 16.8, 18.2 fF |
-| source node sp, sink node sn | 202 fF, 116 fF |
-| bit nodes, bit 0 to bit 5 | 32 to 180 fF |
-| Miller node fz | 74 fF (beside its 1 pF MIM) |
-| dump | 224 fF (beside its 1.5 pF MIM) |
+| outline | 184 x 225 um (41,382 um2 as signoff measures it) |
+| devices | 1,360 fingers, 202 after merging |
+| wiring capacitance, whole core | 5,370 fF |
+| out_m, out_r | 53.6 fF each |
+| switch nodes sw_up, sw_dn (each pump) | 13.5 fF, 14.2 fF |
+| bootstrapped gates gup_out, gup_dump, gdn_out, gdn_dump | 16.1, 14.3, 21.2, 22.5 fF |
+| source node sp, sink node sn | 207 fF, 117 fF |
+| bit nodes, bit 0 to bit 5 | 37 to 186 fF |
+| Miller node fz | 51 fF (beside its 0.5 pF MIM) |
+| dump | 227 fF (beside its 1.5 pF MIM) |
+| follower's first-stage nodes fx, fmir | 39.9, 29.7 fF |
 
-The plan allows 15 fF on each switch node in all, and the wiring alone takes 11 to 14 fF. The
-bootstrapped gates carry about half their 30 fF bootstrap capacitors in wiring, which lowers the
-gate lift. Both must be checked at ss_cold on the merged netlist.
+The plan allows 15 fF on each switch node in all, and the wiring alone takes 13.5 to 14.2 fF.
+The bootstrapped gates carry about half their 30 fF bootstrap capacitors in wiring, which lowers
+the gate lift. The follower's PMOS input pair added 17.1 fF of wiring to out_m and out_r (36.5 fF
+before), besides its gates.
 
 ## Sign-off
 

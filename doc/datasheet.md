@@ -95,9 +95,9 @@ are the locked corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, high R and
 | buffer phase margin | worse of its two loads | 85.9 deg | 98.3 deg | 73.7 deg | >= 60 deg | buffer |
 | model against transistors | charge a pulse, 9 codes | 0.147 % | 0.088 % | 0.069 % | <= 0.3 % | model |
 
-With one current alone the dump follower loses the dump below about 0.6 V cold after a step to
-0.40 V, and the dump stands 45 to 62 mV above cpout at 1.05 V cold with tm_dn alone; each
-current alone stays within 0.12 % of its 0.9 V value in the same runs. The held-code row, the single-current rows and the dump row are the
+With one current alone the dump follower holds the dump within 1.6 mV of cpout from 0.50 to
+1.05 V at 1.62 V, cold and hot, and each current alone stays within 0.12 % of its 0.9 V value in
+the same runs. The held-code row, the single-current rows and the dump row are the
 project's rows in `signoff/blocks.toml`; the other limits are the specification's.
 
 The supply currents at ss_cold and ff_hot are given for reference; the specification sets them

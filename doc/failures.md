@@ -500,6 +500,8 @@ fixed yet; each stands in `signoff/pending`.
   core and each other configuration half of them, so that twelve runs share the cores at most
   and a configuration near its end leaves its cores to the other. This does not bring the whole
   run near its CPU budget (`ci_cpu`), which needs fewer or cheaper simulations.
+  The project's CI passed on commit dfd8a84, with this sharing, in 6984 s (116.4 minutes of its
+  120); no clean-clone run of that commit ended here.
 
 ## Held code and the dump follower's bias
 
@@ -534,14 +536,39 @@ fixed yet; each stands in `signoff/pending`.
   above out. Two attempts on the schematic, neither kept: a low-threshold input pair (the top
   end got worse, dump 1.45 V at 1.05 V out), and a PMOS input pair summed into the mirror load
   through NMOS mirrors, which held the dump within 10 mV of out from 0.40 to 1.00 V at ss,
-  -20 C but left the top end as it was and cost 10 uA. Both stay listed (single_dump,
+  -20 C but left the top end as it was and cost 10 uA. Both were listed (single_dump,
   dump_follower_range).
   The top end's cause: at ss, -20 C the follower's long PMOS mirror load (L 4) needs 1.27 V
   of source-gate voltage, so its diode node sits at 0.35 V and the NMOS pair leaves saturation
   above about 1.0 V. A mirror of L 2 and four fingers, the same area, held the dump within 1 mV
   of out up to 1.05 V with tm_dn alone on the schematic; with tm_up alone the output stage must
   then source 45 uA (the up current's 20 and its own 25 uA sink), and the dump stayed 28 mV low
-  at 1.05 V. Neither change is in the layout yet.
+  at 1.05 V. Neither change was in the layout then.
+- Fix of both ends (commits "Dump follower: rail-to-rail input ..." and "Dump follower: tails
+  halved ..."): a low-threshold PMOS pair (4/1, two fingers a side) beside the NMOS pair, its
+  currents folded into the mirror load by NMOS mirrors; the mirror load at L 2 with four
+  fingers; and an output PMOS of 20 fingers, which sources the 45 uA of tm_up alone within the
+  gate drive that the NMOS pair leaves it at 1.05 V. The two follower rows became four in the
+  layout. A standard-threshold PMOS pair held the range as well, but at tt, -20 C the dump had
+  not settled at the bench's 0.40 V level: the 0.5 V step down to it overloads the follower with
+  tm_dn alone (the output PMOS turns off while the dump slews on 5 uA), the dump undershoots to
+  about 0.10 V, and on the drawn core at ss_cold it was back within 1 mV of out about 1.4 us
+  after the step even with the low-threshold pair. The bench holds that level 2.5 us; the other
+  levels keep 1 us.
+- The first cut of that fix (5 uA NMOS tail, 2.5 uA PMOS tail from its own 2.5 uA branch, 1 pF
+  Miller capacitor) drew 7.5 uA more a running follower, and the macro at tt read 460.5 uA in
+  trim mode, where both followers run, against 450 uA (444.5 uA before). With the NMOS tail at
+  2.5 uA and the PMOS tail at 1.25 uA from a 0.63 uA branch the charge bench at tt went from
+  2.73 to 13.4 fC on the drawn core: its 0.5 V points follow a 0.55 V output step within 130 ns,
+  and the halved tails halved the slew. Fix: a 0.5 pF Miller capacitor and a nulling resistor
+  of twice the length. At tt on the drawn core the macro then reads 445.0 uA in trim mode and
+  215.2 uA in normal mode, and the charge bench 2.05 fC; the single bench gives 1.3 to 1.4 mV
+  at ss_cold (`signoff sim` of each, commit "Dump follower: tails halved ..."). The follower's
+  margin with 20 uA into the dump is 29 to 35 deg at ff (AC run in ip/cp_pump.sp's comment).
+  compliance_mismatch at 110 C stayed (2.81 % at tt), so the follower was not its cause.
+- After this change Magic wrote one junction perimeter of the unit array as `1.03024k`, which
+  `scripts/merge_extracted.tcl` refused as not a number. It now reads SPICE scale suffixes, and
+  its known-answer case carries two of them.
 - The clean-clone run of ea8d7ff ended SIGNOFF FAIL on cptrim: the model bench at ss_cold gave
   no value, because its last segment (code 63, the up current in the dump, the sink alone at
   the pin) still moved by 64 nA over its last 200 ns against the model's 20 nA. With its bias

@@ -7,7 +7,8 @@ that the up/down mismatch is 1 % or less at the supply and temperature of the tr
 that is best at 27 C, 1.8 V, held over 1.62 to 1.98 V and -20 to 110 C, keeps |Iup - Idn|
 within 0.24 % (held-code row below); the search's own code can lie 2 codes from that best code
 (listed in `signoff/pending`). Every block is a transistor-level SPICE subcircuit on
-the sky130A devices nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1; the search logic is
+the sky130A devices nfet_01v8, pfet_01v8, pfet_01v8_lvt (the dump follower's PMOS input
+pair), res_high_po and cap_mim_m3_1; the search logic is
 SystemVerilog, and a real-number SystemVerilog model of the analog part (`model/`,
 doc/model.md) stands around it in the logic's bench. The datasheet is doc/datasheet.md.
 

@@ -167,12 +167,11 @@ from the scratch runs that doc/failures.md names.
      - Two cascodes on one source node stepped with the output-to-dump voltage at every pulse.
      - One cascode a source, a bootstrapped NMOS steering pair at its drain, and a two-stage
        follower in the pump that holds the dump at the pump's own output, with 1.5 pF on it.
-     - ``signoff sim signoff/blocks.toml charge``: at tt the main pump's charge a 2 ns pulse
-       beyond its DC mismatch is 0.18 to 0.24 fC at 1.05 V and 0.75 to 0.93 fC at 0.9 V, and 7.5
-       to 9.2 fC at 0.5 V after the bench's 0.55 V output step, where the dump follower's input
-       pair is suspected; the worst over the corners is 27.3 fC at ss_cold (listed; clean-clone CI
-       run). With ideal lines and 20 ps overlap the pulse carries
-       -0.02 fC at 0.9 V (scratch run, doc/failures.md).
+     - ``signoff sim signoff/blocks.toml charge``: the main pump's charge a 2 ns pulse beyond
+       its DC mismatch is 2.05 fC at tt, 25.1 fC at ss_cold and 0.44 fC at ff_hot (listed;
+       clean-clone CI run); the bench's 0.5 V points follow its 0.55 V output step within 130 ns,
+       so the dump follower's settling enters the figure. With ideal lines and 20 ps overlap the pulse carries -0.02 fC at 0.9 V (scratch
+       run, doc/failures.md).
    * - C2
      - blocker
      - Threshold mismatch between the two cascodes put a random charge on every pulse.
@@ -386,7 +385,8 @@ nearly twice the 0.15 % budget, and the switching charge now mostly shifts it. T
 0.03 fC, so a trim would land about 2.5 codes below the DC best code. Its share of the spread
 (0.26 %) and the width skew's (0.17 %, from 3.5 ps sigma at the replica's switch gates) are the
 largest. The comparator (0.05 %) and the precharge release (0.007 %) are small, and the
-main-to-replica DC mismatch (0.27 % sigma) is within its 0.3 % row. The replica node is 0.30 pF
+main-to-replica DC mismatch (0.27 % sigma) was within its 0.3 % row; after the dump follower
+fix, which added devices to each pump and so moved every mismatch draw, it is 0.31 % (listed). The replica node is 0.30 pF
 against the plan's 0.18 pF, so each code gives less signal (replica chain, R2).
 
 On the first cut (split-cascode pump, schematic, the same 16 seeds) the decision had a sigma of

@@ -36,34 +36,33 @@ line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every miss is on the
 Every figure below is from the drawn core's merged extraction (`make extracted`) with the
 other blocks as schematics, except the logic rows. signoff labels such rows "schematic",
 because only cp_core has a layout. The figures come from the clean-clone run of `.ci/run` on
-commit 3960807 (2026-12-22; `build/signoff/*/spec/table.md` and `values.csv` of that run); every
-figure that the run of commit ea8d7ff also gave came out the same, and that run's model bench
-gave no value at ss_cold (doc/failures.md). The held-code, single-current and dump rows are rows of
+commit 488b62f (2026-12-23; `build/signoff/*/spec/table.md` and `values.csv` of that run); the
+run of commit 7877fd3, on the same circuits, gave every figure the same. The held-code, single-current and dump rows are rows of
 `signoff/blocks.toml`.
 
 | row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
-| residual \|Iup-Idn\| after trim at 0.9 V, trimmed and read at the same corner, read once settled in test mode | <= 1.0 % | 0.804 % | 0.372 % | 0.893 % | macro |
+| residual \|Iup-Idn\| after trim at 0.9 V, trimmed and read at the same corner, read once settled in test mode | <= 1.0 % | 0.805 % | 0.371 % | 0.393 % | macro |
 | \|Iup-Idn\| at 0.9 V with the code best at 27 C, 1.8 V held, worst of 1.62/1.98 V and -20/110 C, for the corner's process | <= 1.0 % (blocks) | 0.202 % | 0.209 % | 0.237 % | heldcode |
-| residual under mismatch, mean + 3 sigma (16 seeds) | <= 1.5 % | 1.85 % (mean 0.68 %, sigma 0.39 %) | | | macro, 16 samples |
-| residual, stretch | <= 0.5 % | 0.804 % | | | macro |
-| mismatch 0.50 to 1.05 V at 1.62 V, worse of -20 and 110 C | <= 2 % | 2.73 % | 2.84 % | 2.62 % | compliance |
-| each current alone at DC, 0.50 to 1.05 V at 1.62 V against 0.9 V, gates set by line edges, worse of -20 and 110 C | within 5 % (blocks) | 0.097 % | 0.117 % | 0.092 % | single |
-| each current 0.50 to 1.05 V against 0.9 V on a 0.8 V/us ramp, gates started by .ic, worse of -20 and 110 C | within 5 % | 1.57 % | 1.67 % | 1.50 % | compliance |
-| dump against out with a lone 20 uA in the dump follower, 0.50 to 1.05 V after a step to 0.40 V, worse of -20 and 110 C | <= 25 mV (blocks) | 437 mV | 434 mV | 424 mV | single |
-| mismatch 0.40 to 1.20 V, stretch | <= 2 % | 6.26 % | 7.04 % | 7.66 % | compliance |
-| current 0.40 to 1.20 V, stretch | within 5 % | 36.2 % | 20.1 % | 38.5 % | compliance |
-| smallest trim step | >= 0.4 % | 0.459 % | 0.457 % | 0.470 % | codesweep |
-| largest trim step | <= 0.6 % | 0.527 % | 0.516 % | 0.531 % | codesweep |
+| residual under mismatch, mean + 3 sigma (16 seeds) | <= 1.5 % | 1.42 % (mean 0.42 %, sigma 0.33 %) | | | macro, 16 samples |
+| residual, stretch | <= 0.5 % | 0.805 % | | | macro |
+| mismatch 0.50 to 1.05 V at 1.62 V, worse of -20 and 110 C | <= 2 % | 2.81 % | 2.92 % | 2.70 % | compliance |
+| each current alone at DC, 0.50 to 1.05 V at 1.62 V against 0.9 V, gates set by line edges, worse of -20 and 110 C | within 5 % (blocks) | 0.097 % | 0.118 % | 0.092 % | single |
+| each current 0.50 to 1.05 V against 0.9 V on a 0.8 V/us ramp, gates started by .ic, worse of -20 and 110 C | within 5 % | 1.53 % | 1.62 % | 1.47 % | compliance |
+| dump against out with a lone 20 uA in the dump follower, 0.50 to 1.05 V after a step to 0.40 V, worse of -20 and 110 C | <= 25 mV (blocks) | 1.48 mV | 1.41 mV | 1.60 mV | single |
+| mismatch 0.40 to 1.20 V, stretch | <= 2 % | 6.27 % | 7.05 % | 5.75 % | compliance |
+| current 0.40 to 1.20 V, stretch | within 5 % | 10.6 % | 10.9 % | 10.4 % | compliance |
+| smallest trim step | >= 0.4 % | 0.461 % | 0.459 % | 0.472 % | codesweep |
+| largest trim step | <= 0.6 % | 0.525 % | 0.514 % | 0.530 % | codesweep |
 | trim reach from mid-code | >= 12 % | 15.4 % | 15.3 % | 15.4 % | codesweep |
 | untrimmed \|Iup-Idn\| at code 32, reported | | 0.29 % | 0.37 % | 0.39 % | codesweep |
 | trim_en to done | <= 160 cycles | 158.3 | 158.3 | 158.3 | macro |
-| trimmed code against the best code of a settled sweep of the same pump | within 1 | 2 (33 / 31) | 1 (32 / 31) | 2 (33 / 31) | macro |
-| charge against phase error, deviation from a line | <= 3 % | 0.47 % | 0.72 % | 0.31 % | linearity |
+| trimmed code against the best code of a settled sweep of the same pump | within 1 | 2 (33 / 31) | 1 (32 / 31) | 1 (32 / 31) | macro |
+| charge against phase error, deviation from a line | <= 3 % | 0.47 % | 0.71 % | 1.00 % | linearity |
 | supply current, normal mode: vdd pin, with 25.8 uA estimated for the logic by the flow; the 10 uA into ibias is not included | <= 200 uA | 215.2 uA | | | macro |
-| supply current, trim: vdd pin, with 106.7 uA estimated for the logic by the flow; the 10 uA into ibias is not included | <= 450 uA | 444.5 uA | | | macro |
+| supply current, trim: vdd pin, with 106.7 uA estimated for the logic by the flow; the 10 uA into ibias is not included | <= 450 uA | 445.0 uA | | | macro |
 | buffer phase margin, worse of two loads | >= 60 deg | 85.9 deg | 98.3 deg | 73.7 deg | buffer |
-| model against transistors, charge a pulse at 9 codes | <= 0.3 % | 0.147 % | 0.088 % | 0.069 % | model |
+| model against transistors, charge a pulse at 9 codes | <= 0.3 % | 0.177 % | 0.114 % | 0.175 % | model |
 | logic bench failures (721 trims around the model) | 0 | 0 | | | logic |
 | outputs unknown after reset (Icarus) | 0 | 0 | | | reset |
 | flow violations, setup and hold slack, worst of slow and fast with a 5 % derate | 0, >= 0, >= 0 | 0, 0.627 ns, 0.147 ns | | | flow |
@@ -104,46 +103,46 @@ The datasheet is `doc/datasheet.md`.
 CI runs every bench at its corners, samples and faults, one ngspice run a core, and must stay
 within 150 CPU minutes, since a machine may have only 2 cores. `.ci/run` prints the wall and CPU
 minutes of each configuration's `signoff run` and of the whole run at its end. The whole run is
-well over that budget (listed as `ci_cpu`). The clean-clone run of commit 3960807 (`bash
-.ci/run` with an empty HOME on 8 cores, 2026-12-22), with each configuration on all 8 cores,
-printed:
+well over that budget (listed as `ci_cpu`). The clean-clone run of commit 488b62f (`bash
+.ci/run` with an empty HOME on 8 cores, 2026-12-23), with cptrim on every core and the other
+configurations on half of them, printed:
 
 | configuration | wall minutes | CPU minutes | verdict |
 |---|---|---|---|
-| signoff/cp_core.toml | 5.33 | 6.01 | SIGNOFF PASS |
-| signoff/blocks.toml | 84.73 | 293.08 | SIGNOFF OPEN |
-| signoff/cptrim.toml | 110.61 | 498.03 | SIGNOFF OPEN |
-| whole run | 111.00 | 797.53 | every project test passed |
+| signoff/cp_core.toml | 2.08 | 3.18 | SIGNOFF PASS |
+| signoff/blocks.toml | 46.07 | 128.51 | SIGNOFF OPEN |
+| signoff/cptrim.toml | 45.80 | 223.54 | SIGNOFF OPEN |
+| whole run | 46.35 | 355.53 | every project test passed |
 
-The project's CI for that commit stopped at its 120-minute limit, before cptrim had ended (cp_core
-5.79 and blocks 97.43 minutes there). `make signoff` now lets cptrim use every core and each
-other configuration half of them (see the Makefile and doc/failures.md); no clean-clone run
-of that sharing had ended when this was written. The macro bench took 12.85 CPU minutes alone at tt
-(ngspice on that run's tt deck). In the first
-clean-clone run, with the configurations one after another, the blocks alone took 183 CPU
-minutes and 34.7 minutes of wall time, of which the wake, mismatch and charge benches took
-about 55, 52 and 44.
+The clean-clone run of 3960807, before the dump follower fix and with each configuration on
+every core, took 111.0 minutes of wall time and 797.5 CPU minutes, and the project's CI for
+that commit stopped at its 120-minute limit; the project's CI passed on dfd8a84, with the
+present sharing, in 6984 s. No bench, tolerance, corner or count changed between those runs and
+488b62f but the single bench's 0.40 V level, held 1.5 us longer. In the run of 488b62f each
+bench's runs took, in minutes of wall time from their files' times (up to twelve runs sharing
+the 8 cores):
 
-Single runs below were timed with `/usr/bin/time signoff sim CONFIG BENCH --samples 0` on an
-8-core machine that 8 to 14 other runs shared (2026-12-21), so each took more CPU time than it
-would alone. The first cut's schematic macro took 5.8 CPU minutes in a quieter hour.
-
-| bench | configuration | runs in a CI | CPU minutes a run |
+| bench | configuration | runs | wall minutes a run |
 |---|---|---|---|
-| macro | cptrim | 19: 3 corners and 16 samples | 10.9 to 13.5 |
-| compliance | cptrim | 3, each at -20 and 110 C | 14 |
-| linearity | cptrim | 3 | 11.5 |
-| codesweep | cptrim | 19: 3 corners and 16 samples | 1.4 |
-| charge | blocks | 3 | 11.7 |
-| wake | blocks | 3 | 16 |
-| mismatch | blocks | 16 samples | 3.1 |
-| heldcode | blocks | 3 | 0.4 (tt, 2026-12-22, beside no other run) |
-| single | blocks | 3, each at -20 and 110 C | about 1 (ss_cold at 0.6 us a level, 2026-12-22; the bench now holds each level 1 us) |
-| chain | blocks | 3 | 4.6 |
-| forced | blocks | 3 | 4.9 |
-| pfd | blocks | 3 | 2.6 to 3.5 |
-| model | cptrim | 3 | 2 to 3 |
-| flow | cptrim | 1 | 8.5 |
+| macro | cptrim | 19: 3 corners and 16 samples | 11.0 to 13.4 |
+| compliance | cptrim | 3 corners, each at -20 and 110 C | 7.2 to 8.0 |
+| linearity | cptrim | 3 | 7.4 to 7.6 |
+| codesweep | cptrim | 19: 3 corners and 16 samples | 0.9 to 1.4 |
+| charge | blocks | 3 | 10.9 to 13.3 |
+| wake | blocks | 3 | 13.5 to 14.6 |
+| mismatch | blocks | 16 samples | 2.8 to 4.2 |
+| chain | blocks | 3 | 3.6 to 4.0 |
+| forced | blocks | 3 | 2.1 to 5.6 |
+| pfd | blocks | 3 | 3.0 to 3.2 |
+| single | blocks | 3 corners, each at -20 and 110 C | 1.5 to 1.8 |
+| comparator | blocks | 3 | 1.1 to 1.9 |
+| heldcode, precharge, buffer | blocks, cptrim | 3 each | 0.2 or less |
+
+In the run of 3960807 the wake, mismatch and charge benches' runs took 130, 168 and 110 minutes
+of wall time in all, against 42, 54 and 36 here, and a macro run about 34 minutes, with up to
+sixteen runs sharing the 8 cores; which part of that the follower fix saved and which the
+lighter sharing has not been separated. The macro
+bench took 12.85 CPU minutes alone at tt on the deck of 3960807.
 
 The macro deck's tolerances were set on the first cut against a run at ten times tighter
 tolerances (reltol 1e-4, abstol 1e-13, vntol 1e-7, chgtol 1e-15, 25 ps largest step, trtol 1):

@@ -66,9 +66,9 @@ mode with cpout held at 0.9 V.
 ## Characteristics
 
 Every figure comes from the drawn core's merged extraction with the other blocks as
-schematics (signoff labels such rows "schematic"), from the clean-clone CI run of commit 3960807
-that the README names. The supply currents at ss_cold and ff_hot come from `signoff sim
-signoff/cptrim.toml macro --samples 0` on commit dcd7dae (the same circuits). The three columns
+schematics (signoff labels such rows "schematic"), from the clean-clone CI run of commit 488b62f
+that the README names; the supply currents at ss_cold and ff_hot are that run's macro figures
+at those corners, where the specification sets no limit. The three columns
 are the locked corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, high R and C) and ff_hot
 (ff, 1.98 V, 110 C, low R and C). A figure marked with a star misses its limit and is listed in
 `signoff/pending`.
@@ -76,28 +76,31 @@ are the locked corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, high R and
 | parameter | condition | tt | ss_cold | ff_hot | limit | bench |
 |---|---|---|---|---|---|---|
 | nominal current | each of Iup and Idn | 20 uA | | | | |
-| residual \|Iup - Idn\| after trim | cpout 0.9 V, test mode; trimmed and read at the same corner | 0.804 % | 0.372 % | 0.893 % | <= 1.0 % | macro |
+| residual \|Iup - Idn\| after trim | cpout 0.9 V, test mode; trimmed and read at the same corner | 0.805 % | 0.371 % | 0.393 % | <= 1.0 % | macro |
+| residual under mismatch | mean + 3 sigma over 16 mismatch seeds at tt (mean 0.42 %, sigma 0.33 %) | 1.42 % | | | <= 1.5 % | macro |
 | \|Iup - Idn\| with the trimmed code held | code best at 27 C, 1.8 V held; worst of 1.62/1.98 V and -20/110 C; cpout 0.9 V, test mode | 0.202 % | 0.209 % | 0.237 % | <= 1.0 % | heldcode |
-| trimmed code against the best code | settled sweep of the same pump | 2 * | 1 | 2 * | <= 1 | macro |
+| trimmed code against the best code | settled sweep of the same pump | 2 * | 1 | 1 | <= 1 | macro |
 | trim_en to done | | 158.3 | 158.3 | 158.3 cycles | <= 160 | macro |
-| trim step | 63 steps | 0.459 to 0.527 % | 0.457 to 0.516 % | 0.470 to 0.531 % | 0.4 to 0.6 % | codesweep |
+| trim step | 63 steps | 0.461 to 0.525 % | 0.459 to 0.514 % | 0.472 to 0.530 % | 0.4 to 0.6 % | codesweep |
 | trim reach from code 32 | smaller of up and down | 15.4 % | 15.3 % | 15.4 % | >= 12 % | codesweep |
 | untrimmed \|Iup - Idn\| | code 32 | 0.29 % | 0.37 % | 0.39 % | reported | codesweep |
-| mismatch, 0.50 to 1.05 V | 1.62 V, worse of -20 and 110 C | 2.73 % * | 2.84 % * | 2.62 % * | <= 2 % | compliance |
-| each current alone against 0.9 V, 0.50 to 1.05 V, at DC | 1.62 V, worse of -20 and 110 C; tm_up or tm_dn alone, set by line edges | 0.097 % | 0.117 % | 0.092 % | within 5 % | single |
-| each current against 0.9 V, 0.50 to 1.05 V, on a ramp | 1.62 V, worse of -20 and 110 C; 0.8 V/us, the steering gates started by .ic | 1.57 % | 1.67 % | 1.50 % | within 5 % | compliance |
-| dump against cpout with one current alone | 1.62 V, worse of -20 and 110 C; 0.50 to 1.05 V after a step to 0.40 V | 437 mV * | 434 mV * | 424 mV * | <= 25 mV | single |
-| charge against phase error, deviation from a line | +-1 ns, % of full scale | 0.47 % | 0.72 % | 0.31 % | <= 3 % | linearity |
-| reset overlap, normal mode | | 0.39 ns | 0.59 ns | 0.30 ns | 0.25 to 0.6 ns | pfd |
-| reset overlap, trim mode | | 1.71 ns | 1.77 ns | 1.77 ns | 1.7 to 2.3 ns | pfd |
-| supply current, normal mode | vdd pin, with 25.8 uA estimated for the logic; the 10 uA into ibias is not included | 215.2 uA * | 200.6 uA | 245.2 uA | <= 200 uA at tt | macro |
-| supply current, trim | vdd pin, with 106.7 uA estimated for the logic; the 10 uA into ibias is not included | 444.5 uA | 415.7 uA | 481.3 uA | <= 450 uA at tt | macro |
+| mismatch, 0.50 to 1.05 V | 1.62 V, worse of -20 and 110 C | 2.81 % * | 2.92 % * | 2.70 % * | <= 2 % | compliance |
+| each current alone against 0.9 V, 0.50 to 1.05 V, at DC | 1.62 V, worse of -20 and 110 C; tm_up or tm_dn alone, set by line edges | 0.097 % | 0.118 % | 0.092 % | within 5 % | single |
+| each current against 0.9 V, 0.50 to 1.05 V, on a ramp | 1.62 V, worse of -20 and 110 C; 0.8 V/us, the steering gates started by .ic | 1.53 % | 1.62 % | 1.47 % | within 5 % | compliance |
+| dump against cpout with one current alone | 1.62 V, worse of -20 and 110 C; 0.50 to 1.05 V after a step to 0.40 V | 1.48 mV | 1.41 mV | 1.60 mV | <= 25 mV | single |
+| charge against phase error, deviation from a line | +-1 ns, % of full scale | 0.47 % | 0.71 % | 1.00 % | <= 3 % | linearity |
+| reset overlap, normal mode | | 0.39 ns | 0.60 ns | 0.30 ns | 0.25 to 0.6 ns | pfd |
+| reset overlap, trim mode | | 1.70 ns | 1.77 ns | 1.77 ns | 1.7 to 2.3 ns | pfd |
+| supply current, normal mode | vdd pin, with 25.8 uA estimated for the logic; the 10 uA into ibias is not included | 215.2 uA * | 199.5 uA | 245.3 uA | <= 200 uA at tt | macro |
+| supply current, trim | vdd pin, with 106.7 uA estimated for the logic; the 10 uA into ibias is not included | 445.0 uA | 414.6 uA | 481.9 uA | <= 450 uA at tt | macro |
 | buffer phase margin | worse of its two loads | 85.9 deg | 98.3 deg | 73.7 deg | >= 60 deg | buffer |
-| model against transistors | charge a pulse, 9 codes | 0.147 % | 0.088 % | 0.069 % | <= 0.3 % | model |
+| model against transistors | charge a pulse, 9 codes | 0.177 % | 0.114 % | 0.175 % | <= 0.3 % | model |
 
 With one current alone the dump follower holds the dump within 1.6 mV of cpout from 0.50 to
 1.05 V at 1.62 V, cold and hot, and each current alone stays within 0.12 % of its 0.9 V value in
-the same runs. The held-code row, the single-current rows and the dump row are the
+the same runs. The follower's loop gain is 67 to 79 dB at 1 kHz, with 64 to 89 deg of margin when
+it sources or carries no current and 29 to 59 deg when it sinks a lone 20 uA (an AC run of its
+lines alone on the schematic, ip/cp_pump.sp). The held-code row, the single-current rows and the dump row are the
 project's rows in `signoff/blocks.toml`; the other limits are the specification's.
 
 The supply currents at ss_cold and ff_hot are given for reference; the specification sets them
@@ -106,8 +109,8 @@ at typical. The logic's share is the flow's estimate at typical at every corner.
 ## Curves
 
 Both curves are from the drawn core's merged extraction (`make sweeps`, doc/sweeps.md), on the
-tree before the down switches were reordered and before the bias reference fix, and have not
-been redrawn since. The fix moved the curves: Iup - Idn at code 32 is now 0.29, 0.37 and 0.39 %
+tree before the down switches were reordered, the bias reference fix and the dump follower
+fix, and have not been redrawn since. The fix moved the curves: Iup - Idn at code 32 is now 0.29, 0.37 and 0.39 %
 at tt, ss_cold and ff_hot (2.61 % at ss_cold before), and the best code is 31 at every corner
 (README).
 
@@ -122,6 +125,6 @@ of the settled sweep (34 against 32 there, 33 against 31 now; listed in `signoff
 
 ![Trim search at tt](trim_sequence.png)
 
-The drawn core, 184 by 210 um:
+The drawn core, 184 by 225 um:
 
 ![cp_core layout](cp_core_layout.png)

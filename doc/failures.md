@@ -502,6 +502,10 @@ fixed yet; each stands in `signoff/pending`.
   run near its CPU budget (`ci_cpu`), which needs fewer or cheaper simulations.
   The project's CI passed on commit dfd8a84, with this sharing, in 6984 s (116.4 minutes of its
   120); no clean-clone run of that commit ended here.
+- The clean-clone run of 7877fd3, the first after the dump follower fix, ended SIGNOFF FAIL on
+  blocks and cptrim only because nothing failed any more under two rows of `signoff/pending`:
+  width_skew (0.38 to 1.04 ps) and residual_mismatch (1.42 % against 1.5 %). Both rows were
+  taken off, and the run of 488b62f ended SIGNOFF OPEN with every figure the same.
 
 ## Held code and the dump follower's bias
 

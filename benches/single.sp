@@ -10,8 +10,8 @@
 * The output is held at 0.9 V for hold (the 0.9 V reads settle within 1 nA by 3 us at ss, -20 C,
 * 1.62 V), then at 0.40 V for first and at 0.45 to 1.20 V by 50 mV, each level for dwell. The
 * step from 0.9 to 0.40 V overloads the follower with tm_dn alone: its output PMOS turns off
-* while the dump slews down on 5 uA, the dump undershoots to about 0.10 V and is back within
-* 1 mV of out about 1.4 us after the step at ss, -20 C on the drawn core, hence first.
+* while the dump slews down on 5 uA, the dump undershoots to about 0.11 V and is back within
+* 1 mV of out about 1.6 us after the step at ss, -20 C on the drawn core, hence first.
 * Code 32, mid-range; the row bears on the current's shape, not on its trim.
 .param up_alone=0
 .param hold=3.5u first=2.5u dwell=1u

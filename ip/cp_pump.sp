@@ -123,27 +123,31 @@ xfbg fbias enfb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 
 * needed because the dump carries Iup - Idn (3.2 uA at code 0 or 63): one stage of 100 uS would
 * leave 32 mV between dump and out, and the switch nodes would carry that onto out.
 * The input is rail to rail over 0.40 to 1.05 V at 1.62 V: at ss, -20 C the NMOS pair needs
-* about 0.75 V of gate-source voltage and has no tail headroom below about 0.6 V, and a standard
-* PMOS needs about 1.1 V, so the PMOS pair is low-threshold and takes over below that.
-* NMOS tail: 2.5 uA, half the diode's current through L 4
+* about 0.7 V of gate-source voltage and has no tail headroom below about 0.6 V, and a standard
+* PMOS pair needed about 1.2 V, so the PMOS pair is low-threshold and takes over below that.
+* Currents below are from operating points of these lines alone at tt, ss_cold and ff_hot.
+* NMOS tail: 2.6 to 2.8 uA with the pair on, about half the diode's 5 uA through L 4
 xft ftail fbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 16 um2 a side, small for little load on the replica node
 xfia fmir dump ftail vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xfib fx out ftail vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* mirror load, L 2 at W/L 8: it needs about 1.16 V at ss, -20 C, so fmir stays near 0.46 V and
+* mirror load, L 2 at W/L 8: it needs about 1.15 V at ss, -20 C, so fmir stays near 0.47 V and
 * the NMOS pair stays saturated to 1.05 V (at L 4 the pair left saturation above about 1.0 V)
 xfla fmir fmir vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xflb fx fmir vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* PMOS pair for low out: a 1.25 uA tail, twice the 0.63 uA that W/L 1/8 takes from fbias, by a
-* PMOS mirror; the pair's currents are folded into the mirror load by NMOS mirrors, the dump
-* side's into fx and out's side into fmir, so both pairs push fx the same way. With the NMOS
-* tail at 2.5 uA the follower draws 0.5 uA more than with one 5 uA NMOS pair: both followers
-* run in trim mode, where the supply current has 5.5 uA to spare.
+* PMOS pair for low out: W/L 1/8 takes 0.65 uA from fbias, and the PMOS mirror, 1 to 2 in width,
+* gives the tail 0.90 to 0.92 uA (the narrow diode carries more per um); the pair's currents are
+* folded into the mirror load by NMOS mirrors, the dump side's into fx and out's side into fmir,
+* so both pairs push fx the same way. With the NMOS tail halved the follower draws about 0.5 uA
+* more than with one 5 uA NMOS pair; both followers run in trim mode, where the macro reads
+* 445.0 uA at tt against 450 uA.
 xfpn pbias fbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfpd pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfpt ptail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * low threshold and W/L 8, 8 um2 a side, so the PMOS tail keeps its headroom at 0.40 V out at
-* ss, -20 C (a standard PMOS pair left a 0.5 V step to 0.40 V unsettled after 1 us at tt, -20 C)
+* ss, -20 C (a standard PMOS pair left a 0.5 V step to 0.40 V unsettled after 1 us at tt, -20 C).
+* xfpb's gate and its wiring (about 17 fF) load out, which on the replica is its node: the
+* mismatch bench weighs that node at 0.33 pF, against 0.30 pF with the NMOS pair alone.
 xfpa fna dump ptail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xfpb fnb out ptail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xfna fna fna vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -152,8 +156,9 @@ xfma fx fna vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4
 xfmb fmir fnb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * Output stage: a 25 uA sink, which takes a whole 20 uA when only the up current is steered to
 * the dump (tm_dn alone, or a long down pulse), and a PMOS of 20 fingers, which sources 45 uA
-* when only the down current is (tm_up alone) within the 1.29 V that fx leaves it at 1.05 V out
-* at ss, -20 C (with 5 fingers the dump fell 28 mV below out there)
+* when only the down current is (tm_up alone). With 5 fingers fx reached its floor, 0.33 V,
+* just over the NMOS pair's 0.30 V tail (1.29 V of gate drive), at 1.05 V out at ss, -20 C, and
+* the dump stayed 28 mV below out there.
 xfo dump fx vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=20 mult=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xfs dump fbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=5 mult=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * Miller capacitor (0.5 pF) and nulling resistor (about 86 kohm), with the 1.5 pF dump: the
@@ -162,8 +167,8 @@ xfs dump fbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=5 mult=5 ad=0.58 as=0.5
 * the zero back near the unity-gain frequency. An AC run of the follower's lines alone on the
 * schematic (not a bench: loop broken at both pairs' dump inputs, ideal 5 uA bias) gave 64 to
 * 89 deg with none or 20 uA drawn from the dump and 29 to 59 deg with 20 uA into it, where the
-* output PMOS carries 5 uA (29 to 35 deg at ff); 67 to 79 dB of loop gain at 1 kHz from 0.5 to
-* 1.05 V out, at tt, ss_cold, ff_hot and ss and ff at 1.62 V, -20 and 110 C
+* output PMOS carries 5 uA (29 to 35 deg at ff_hot); 67 to 79 dB of loop gain at 1 kHz from 0.5
+* to 1.05 V out, at tt, ss_cold, ff_hot, ss at 1.62 V and 110 C, and ff at 1.62 V and -20 C
 xfcc fz dump sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
 xfrz fxr fz vss sky130_fd_pr__res_high_po w=0.69 l=30
 

@@ -23,7 +23,7 @@ proc merge {input output} {
 set failed {}
 
 # known answer: three fingers merged, the others kept apart
-puts "\[1/4\] merge_known"
+puts "\[1/5\] merge_known"
 lassign [merge [file join $cases merge_known.spice] [file join $scratch known.spice]] status text message
 set file [open [file join $cases merge_known.merged] r]
 set answer [read $file]
@@ -38,9 +38,9 @@ if {$status} {
     puts "  matches the answer"
 }
 
-# inputs that must fail, and leave no netlist behind
-foreach name {merge_garbled merge_truncated merge_missing} index {2 3 4} {
-    puts "\[$index/4\] $name"
+# inputs that must fail, and leave no netlist behind (merge_suffix: an unknown scale suffix)
+foreach name {merge_garbled merge_truncated merge_missing merge_suffix} index {2 3 4 5} {
+    puts "\[$index/5\] $name"
     lassign [merge [file join $cases $name.spice] [file join $scratch $name.spice]] status text message
     if {$status && $text eq ""} {
         puts "  failed as it must: [lindex [split $message \n] 0]"

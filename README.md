@@ -33,39 +33,39 @@ machine, and `make test` runs it on each configuration in `signoff/`. Only a run
 line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every miss is on the list in
 `signoff/pending`.
 
-Every figure below is from the drawn core's merged extraction (`make extracted`) with the
-other blocks as schematics, except the logic rows. signoff labels such rows "schematic",
-because only cp_core has a layout. The figures come from the clean-clone run of `.ci/run` on
+The source column says what each figure was simulated on: the drawn core's merged extraction
+(`make extracted`) with the other blocks as schematics, which signoff labels "schematic" because
+only cp_core has a layout, or the model, the RTL and the routed logic for the last rows. The figures come from the clean-clone run of `.ci/run` on
 commit 488b62f (2026-12-23; `build/signoff/*/spec/table.md` and `values.csv` of that run); the
 run of commit 7877fd3, on the same circuits, gave every figure the same. The held-code, single-current and dump rows are rows of
 `signoff/blocks.toml`.
 
-| row | limit | tt | ss_cold | ff_hot | bench |
-|---|---|---|---|---|---|
-| residual \|Iup-Idn\| after trim at 0.9 V, trimmed and read at the same corner, read once settled in test mode | <= 1.0 % | 0.805 % | 0.371 % | 0.393 % | macro |
-| \|Iup-Idn\| at 0.9 V with the code best at 27 C, 1.8 V held, worst of 1.62/1.98 V and -20/110 C, for the corner's process | <= 1.0 % (blocks) | 0.202 % | 0.209 % | 0.237 % | heldcode |
-| residual under mismatch, mean + 3 sigma (16 seeds) | <= 1.5 % | 1.42 % (mean 0.42 %, sigma 0.33 %) | | | macro, 16 samples |
-| residual, stretch | <= 0.5 % | 0.805 % | | | macro |
-| mismatch 0.50 to 1.05 V at 1.62 V, worse of -20 and 110 C | <= 2 % | 2.81 % | 2.92 % | 2.70 % | compliance |
-| each current alone at DC, 0.50 to 1.05 V at 1.62 V against 0.9 V, gates set by line edges, worse of -20 and 110 C | within 5 % (blocks) | 0.097 % | 0.118 % | 0.092 % | single |
-| each current 0.50 to 1.05 V against 0.9 V on a 0.8 V/us ramp, gates started by .ic, worse of -20 and 110 C | within 5 % | 1.53 % | 1.62 % | 1.47 % | compliance |
-| dump against out with a lone 20 uA in the dump follower, 0.50 to 1.05 V after a step to 0.40 V, worse of -20 and 110 C | <= 25 mV (blocks) | 1.48 mV | 1.41 mV | 1.60 mV | single |
-| mismatch 0.40 to 1.20 V, stretch | <= 2 % | 6.27 % | 7.05 % | 5.75 % | compliance |
-| current 0.40 to 1.20 V, stretch | within 5 % | 10.6 % | 10.9 % | 10.4 % | compliance |
-| smallest trim step | >= 0.4 % | 0.461 % | 0.459 % | 0.472 % | codesweep |
-| largest trim step | <= 0.6 % | 0.525 % | 0.514 % | 0.530 % | codesweep |
-| trim reach from mid-code | >= 12 % | 15.4 % | 15.3 % | 15.4 % | codesweep |
-| untrimmed \|Iup-Idn\| at code 32, reported | | 0.29 % | 0.37 % | 0.39 % | codesweep |
-| trim_en to done | <= 160 cycles | 158.3 | 158.3 | 158.3 | macro |
-| trimmed code against the best code of a settled sweep of the same pump | within 1 | 2 (33 / 31) | 1 (32 / 31) | 1 (32 / 31) | macro |
-| charge against phase error, deviation from a line | <= 3 % | 0.47 % | 0.71 % | 1.00 % | linearity |
-| supply current, normal mode: vdd pin, with 25.8 uA estimated for the logic by the flow; the 10 uA into ibias is not included | <= 200 uA | 215.2 uA | | | macro |
-| supply current, trim: vdd pin, with 106.7 uA estimated for the logic by the flow; the 10 uA into ibias is not included | <= 450 uA | 445.0 uA | | | macro |
-| buffer phase margin, worse of two loads | >= 60 deg | 85.9 deg | 98.3 deg | 73.7 deg | buffer |
-| model against transistors, charge a pulse at 9 codes | <= 0.3 % | 0.177 % | 0.114 % | 0.175 % | model |
-| logic bench failures (721 trims around the model) | 0 | 0 | | | logic |
-| outputs unknown after reset (Icarus) | 0 | 0 | | | reset |
-| flow violations, setup and hold slack, worst of slow and fast with a 5 % derate | 0, >= 0, >= 0 | 0, 0.627 ns, 0.147 ns | | | flow |
+| row | limit | tt | ss_cold | ff_hot | bench | source |
+|---|---|---|---|---|---|---|
+| residual \|Iup-Idn\| after trim at 0.9 V, trimmed and read at the same corner, read once settled in test mode | <= 1.0 % | 0.805 % | 0.371 % | 0.393 % | macro | extracted core, other blocks schematic |
+| \|Iup-Idn\| at 0.9 V with the code best at 27 C, 1.8 V held, worst of 1.62/1.98 V and -20/110 C, for the corner's process | <= 1.0 % (blocks) | 0.202 % | 0.209 % | 0.237 % | heldcode | extracted core, other blocks schematic |
+| residual under mismatch, mean + 3 sigma (16 seeds) | <= 1.5 % | 1.42 % (mean 0.42 %, sigma 0.33 %) | | | macro, 16 samples | extracted core, other blocks schematic |
+| residual, stretch | <= 0.5 % | 0.805 % | | | macro | extracted core, other blocks schematic |
+| mismatch 0.50 to 1.05 V at 1.62 V, worse of -20 and 110 C | <= 2 % | 2.81 % | 2.92 % | 2.70 % | compliance | extracted core, other blocks schematic |
+| each current alone at DC, 0.50 to 1.05 V at 1.62 V against 0.9 V, gates set by line edges, worse of -20 and 110 C | within 5 % (blocks) | 0.097 % | 0.118 % | 0.092 % | single | extracted core, other blocks schematic |
+| each current 0.50 to 1.05 V against 0.9 V on a 0.8 V/us ramp, gates started by .ic, worse of -20 and 110 C | within 5 % | 1.53 % | 1.62 % | 1.47 % | compliance | extracted core, other blocks schematic |
+| dump against out with a lone 20 uA in the dump follower, 0.50 to 1.05 V after a step to 0.40 V, worse of -20 and 110 C | <= 25 mV (blocks) | 1.48 mV | 1.41 mV | 1.60 mV | single | extracted core, other blocks schematic |
+| mismatch 0.40 to 1.20 V, stretch | <= 2 % | 6.27 % | 7.05 % | 5.75 % | compliance | extracted core, other blocks schematic |
+| current 0.40 to 1.20 V, stretch | within 5 % | 10.6 % | 10.9 % | 10.4 % | compliance | extracted core, other blocks schematic |
+| smallest trim step | >= 0.4 % | 0.461 % | 0.459 % | 0.472 % | codesweep | extracted core, other blocks schematic |
+| largest trim step | <= 0.6 % | 0.525 % | 0.514 % | 0.530 % | codesweep | extracted core, other blocks schematic |
+| trim reach from mid-code | >= 12 % | 15.4 % | 15.3 % | 15.4 % | codesweep | extracted core, other blocks schematic |
+| untrimmed \|Iup-Idn\| at code 32, reported | | 0.29 % | 0.37 % | 0.39 % | codesweep | extracted core, other blocks schematic |
+| trim_en to done | <= 160 cycles | 158.3 | 158.3 | 158.3 | macro | extracted core, other blocks schematic |
+| trimmed code against the best code of a settled sweep of the same pump | within 1 | 2 (33 / 31) | 1 (32 / 31) | 1 (32 / 31) | macro | extracted core, other blocks schematic |
+| charge against phase error, deviation from a line | <= 3 % | 0.47 % | 0.71 % | 1.00 % | linearity | extracted core, other blocks schematic |
+| supply current, normal mode: vdd pin, with 25.8 uA estimated for the logic by the flow; the 10 uA into ibias is not included | <= 200 uA | 215.2 uA | | | macro | extracted core, other blocks schematic |
+| supply current, trim: vdd pin, with 106.7 uA estimated for the logic by the flow; the 10 uA into ibias is not included | <= 450 uA | 445.0 uA | | | macro | extracted core, other blocks schematic |
+| buffer phase margin, worse of two loads | >= 60 deg | 85.9 deg | 98.3 deg | 73.7 deg | buffer | extracted core, other blocks schematic |
+| model against transistors, charge a pulse at 9 codes | <= 0.3 % | 0.177 % | 0.114 % | 0.175 % | model | model against the extracted core |
+| logic bench failures (721 trims around the model) | 0 | 0 | | | logic | search RTL around the model (Icarus) |
+| outputs unknown after reset (Icarus) | 0 | 0 | | | reset | search RTL (Icarus) |
+| flow violations, setup and hold slack, worst of slow and fast with a 5 % derate | 0, >= 0, >= 0 | 0, 0.627 ns, 0.147 ns | | | flow | routed search logic (stock flow) |
 
 The flow row comes from the routed search logic (`doc/logic_flow.md`, `make flow` on the commit
 "Search logic: trial code and code register on their own clock gates"). The blocks' own budgets

@@ -84,11 +84,13 @@ parallel fingers of equal model, W and L on the same nets into one device with m
 to their count and keeps every wiring capacitor. The result,
 `build/extracted/cp_core_merged.spice`, has 202 devices, and `signoff/cp_core.toml` signs off on
 it through its `extracted` key. The kit draws mismatch from mult, so a merged device has the
-spread of its fingers together. On the core's code-step bench at typical both netlists give a
-smallest step of 0.4891 %, the merged one in 72 s of CPU and Magic's in 573 s.
+spread of its fingers together. On an earlier layout, on the core's code-step bench at typical both netlists gave a
+smallest step of 0.4891 %, the merged one in 72 s of CPU and Magic's in 573 s; that comparison
+has not been rerun.
 
-`make test-merge` runs the merge against a made-up netlist with a known answer, and against a
-garbled, a truncated and a missing input, which must fail.
+`make test-merge` runs the merge against a made-up netlist with a known answer, two of whose
+junction figures carry scale suffixes, and against a garbled, a truncated and a missing input
+and one with an unknown suffix, which must fail.
 
 ## Figures
 

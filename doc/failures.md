@@ -557,19 +557,22 @@ fixed yet; each stands in `signoff/pending`.
   not settled at the bench's 0.40 V level: the 0.5 V step down to it overloads the follower with
   tm_dn alone (the output PMOS turns off while the dump slews on 5 uA), the dump undershoots to
   about 0.10 V, and on the drawn core at ss_cold it was back within 1 mV of out about 1.4 us
-  after the step even with the low-threshold pair. The bench holds that level 2.5 us; the other
+  after the step even with the low-threshold pair (1.6 us with the present tails). The bench holds that level 2.5 us; the other
   levels keep 1 us.
 - The first cut of that fix (5 uA NMOS tail, 2.5 uA PMOS tail from its own 2.5 uA branch, 1 pF
   Miller capacitor) drew 7.5 uA more a running follower, and the macro at tt read 460.5 uA in
   trim mode, where both followers run, against 450 uA (444.5 uA before). With the NMOS tail at
-  2.5 uA and the PMOS tail at 1.25 uA from a 0.63 uA branch the charge bench at tt went from
+  2.5 uA and the PMOS tail at 0.9 uA from a 0.65 uA branch the charge bench at tt went from
   2.73 to 13.4 fC on the drawn core: its 0.5 V points follow a 0.55 V output step within 130 ns,
   and the halved tails halved the slew. Fix: a 0.5 pF Miller capacitor and a nulling resistor
   of twice the length. At tt on the drawn core the macro then reads 445.0 uA in trim mode and
   215.2 uA in normal mode, and the charge bench 2.05 fC; the single bench gives 1.3 to 1.4 mV
   at ss_cold (`signoff sim` of each, commit "Dump follower: tails halved ..."). The follower's
-  margin with 20 uA into the dump is 29 to 35 deg at ff (AC run in ip/cp_pump.sp's comment).
+  margin with 20 uA into the dump is 29 to 35 deg at ff_hot (AC run in ip/cp_pump.sp's comment).
   compliance_mismatch at 110 C stayed (2.81 % at tt), so the follower was not its cause.
+  The PMOS pair's out-side gate and its wiring load out, which on the replica is its node: the
+  mismatch bench weighs it at 0.327 to 0.332 pF against 0.30 pF before, and the chain's signal a
+  code is 8.4 to 10.3 mV (chain_signal).
 - After this change Magic wrote one junction perimeter of the unit array as `1.03024k`, which
   `scripts/merge_extracted.tcl` refused as not a number. It now reads SPICE scale suffixes, and
   its known-answer case carries two of them.
